@@ -1,14 +1,18 @@
 SHELL := /bin/bash
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
+PYTHON ?= python3
 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists logic test clean
+.PHONY: all build netlists typical pytest signoff test clean
 
-all: netlists logic
+all: build typical
+
+build: netlists logic
 
 # SCHEMATICS
 # xschem comments out the top cell's .subckt lines; they are restored so that decks can include the file.
@@ -21,6 +25,22 @@ build/netlist/%.spice: cells/%.sch
 	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' \
 	  $(@D)/$*.raw.spice > $@
 	rm -f $(@D)/$*.raw.spice
+
+include mk/logic.mk
+
+# WHOLE MACRO AT TYPICAL
+typical: build
+	signoff sim signoff/mixer.toml wake --corner tt
+
+# CHECKS
+pytest:
+	$(PYTHON) -m pytest -q
+
+signoff: build
+	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+
+test: build pytest logic-test signoff
+	@echo "== signoff/pending"; cat signoff/pending
 
 clean:
 	rm -rf build

@@ -1,0 +1,64 @@
+offset: IF offset before and after calibration, core held at its bias with the LO pins at DC
+.include $ROOT/spice/mixer.sp
+
+vcc vcc 0 {vdd}
+vpd spd 0 pwl(0 {vdd} 0.2u {vdd} 0.201u 0)
+rpd spd pd 50
+vrst srst 0 pwl(0 0 50n 0 51n {vdd})
+rrst srst rst_n 50
+vclk sclk 0 pulse(0 {vdd} 10n 1n 1n 24n 50n)
+rclk sclk clk 50
+xdut vcc 0 rf_p rf_n lo_p lo_n if_p if_n pd clk rst_n ready mixer
+
+* RF and LO sources quiet
+rsp rf_p 0 50
+rsn rf_n 0 50
+rlp lo_p 0 50
+rln lo_n 0 50
+
+* IF load
+rl if_p if_n 10k
+cl if_p if_n 1p
+
+.options reltol=1e-3
+
+* A second comparator on the macro's tail line, its input swept from -6 to +6 mV after the bias is up,
+* gives a comparator offset of this sample (its own devices, not those of the comparator in the macro).
+bcmpp cmp_inp 0 v = v(vcc) - 0.25 + 3m * (2 * (time - 1u) / 11.6u - 1)
+bcmpn cmp_inn 0 v = v(vcc) - 0.25 - 3m * (2 * (time - 1u) / 11.6u - 1)
+rcmpp cmp_inp cmp_p 475
+rcmpn cmp_inn cmp_n 475
+ccmpp cmp_p 0 1p
+ccmpn cmp_n 0 1p
+xprobe vcc 0 xdut.xanalog.ntail cmp_p cmp_n clk vcc cmp_out comparator
+ccmpo cmp_out 0 5f
+
+.control
+set numdgt=12
+tran 1n 12.6u 0 2n
+let vth = v(vcc)[0] / 2
+let vdiff = v(if_p) - v(if_n)
+
+* before calibration: the mid code, just before the search turns the half-LSB cell on
+meas tran t_search when v(xdut.half)=$&vth rise=1
+let t_pre = t_search - 5n
+meas tran pre find vdiff at=$&t_pre
+let offset_pre_mv = abs(pre) * 1000
+
+* after calibration: from ready to the end, at least 10 us later
+meas tran t_ready when v(ready)=$&vth rise=1
+meas tran post_max max vdiff from=$&t_ready to=12.6u
+meas tran post_min min vdiff from=$&t_ready to=12.6u
+let offset_post_mv = 1000 * max(abs(post_max), abs(post_min))
+let hold_us = (12.6u - t_ready) * 1e6
+let trim_code = (v(xdut.trim0) + 2 * v(xdut.trim1) + 4 * v(xdut.trim2) + 8 * v(xdut.trim3) + 16 * v(xdut.trim4)) / v(vcc)
+
+* probe comparator: the ramp input where its decisions turn from 0 to 1
+let ramp = v(cmp_p) - v(cmp_n)
+meas tran t_flip when v(cmp_out)=$&vth rise=1 td=1u
+meas tran flip find ramp at=$&t_flip
+let comp_offset_mv = flip * 1000
+let code = trim_code[length(trim_code) - 1]
+print offset_pre_mv offset_post_mv hold_us code comp_offset_mv
+.endc
+.end

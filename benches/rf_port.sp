@@ -1,0 +1,42 @@
+rf_port: RF input impedance from 0.1 to 6 GHz, differential and common mode
+.include $ROOT/spice/mixer.sp
+.include $ROOT/benches/reset_ties.sp
+
+vcc vcc 0 {vdd}
+vpd pd 0 0
+xdut vcc 0 rf_p rf_n lo_p lo_n if_p if_n pd
++ trim0 trim1 trim2 trim3 trim4 half fast_settle cal_en comp_en strobe comp mixer_analog
+
+* reset state of the logic: trim code 16, calibration off
+xties vcc 0 trim0 trim1 trim2 trim3 trim4 half fast_settle cal_en comp_en strobe comp reset_ties
+
+* LO source impedance at DC
+rlp lo_p 0 50
+rln lo_n 0 50
+
+* IF load
+rl if_p if_n 10k
+cl if_p if_n 1p
+
+vp rf_p 0 dc 0 ac 1
+vn rf_n 0 dc 0 ac 1 180
+
+.control
+ac dec 100 100meg 6g
+let zdiff = 4 / (i(vn) - i(vp))
+let re_diff = real(zdiff)
+let re_diff_min = vecmin(re_diff)
+meas ac re_diff_915 find re_diff at=915meg
+alter vn acphase = 0
+ac dec 100 100meg 6g
+let zcm = -1 / (i(vp) + i(vn))
+let re_cm = real(zcm)
+let re_cm_min = vecmin(re_cm)
+let re_min_ohm = ac1.re_diff_min
+if re_cm_min < re_min_ohm
+  let re_min_ohm = re_cm_min
+end
+let re_diff_min = ac1.re_diff_min
+print re_diff_min re_cm_min re_min_ohm
+.endc
+.end

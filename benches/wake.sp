@@ -1,0 +1,63 @@
+wake: whole macro from power-down, calibration with the LO running, RF tone from ready
+.include $ROOT/spice/mixer.sp
+
+vcc vcc 0 {vdd}
+vpd spd 0 pwl(0 {vdd} 0.2u {vdd} 0.201u 0)
+rpd spd pd 50
+vrst srst 0 pwl(0 0 50n 0 51n {vdd})
+rrst srst rst_n 50
+vclk sclk 0 pulse(0 {vdd} 10n 1n 1n 24n 50n)
+rclk sclk clk 50
+xdut vcc 0 rf_p rf_n lo_p lo_n if_p if_n pd clk rst_n ready mixer
+
+* RF: -30 dBm available, switched on by ready
+brfp srfp 0 v = (v(ready) > {vdd} / 2 ? 14.14m * sin(2 * pi * 915meg * time) : 0)
+brfn srfn 0 v = -v(srfp)
+rsp srfp rf_p 50
+rsn srfn rf_n 50
+
+* LO: 905 MHz, 0.4 Vpp open circuit per pin, flat tops and 110 ps edges (10 to 90%)
+* A smooth source has no breakpoints, which keeps the time step at the bound set below.
+blop slop 0 v = 0.2 * tanh(3.5 * sin(2 * pi * 905meg * time))
+blon slon 0 v = -0.2 * tanh(3.5 * sin(2 * pi * 905meg * time))
+rlp slop lo_p 50
+rln slon lo_n 50
+
+* IF load
+rl if_p if_n 10k
+cl if_p if_n 1p
+
+* This long run needs no more accuracy than the gain within 1 dB.
+.options reltol=1e-3
+
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+tran 50p 3.6u 0 50p
+let vth = v(vcc)[0] / 2
+
+* post-amplifier bases when the search starts
+meas tran t_search when v(xdut.half)=$&vth rise=1
+meas tran t_search_end when v(xdut.half)=$&vth fall=1
+let b7 = v(xdut.xanalog.xpost.b7)
+let b8 = v(xdut.xanalog.xpost.b8)
+let base_cm = (b7 + b8) / 2
+let base_diff = b7 - b8
+meas tran cm_start find base_cm at=$&t_search
+meas tran cm_end find base_cm at=$&t_search_end
+meas tran diff_start find base_diff at=$&t_search
+meas tran diff_end find base_diff at=$&t_search_end
+let base_cm_v = cm_start
+let base_cm_error_mv = (cm_start - cm_end) * 1000
+let base_diff_error_mv = (diff_start - diff_end) * 1000
+print base_cm_v base_cm_error_mv base_diff_error_mv
+
+wrdata wake.txt v(pd) v(ready) v(rf_p) v(rf_n) v(if_p) v(if_n)
++ v(vcc) v(xdut.xanalog.c1) v(xdut.xanalog.c2) v(xdut.xanalog.e1) v(xdut.xanalog.e2)
++ v(xdut.xanalog.on) v(xdut.xanalog.op) v(xdut.xanalog.x) v(xdut.xanalog.xbias.q2_collector)
++ v(xdut.xanalog.xbias.q2_emitter) v(xdut.xanalog.xbias.replica) v(xdut.xanalog.xbias.sense)
++ v(xdut.xanalog.xcomp.collector_a) v(xdut.xanalog.xcomp.collector_b) v(xdut.xanalog.xcomp.emitter)
++ v(xdut.xanalog.xpost.ep) v(xdut.xanalog.xpost.f7) v(xdut.xanalog.xpost.f8) v(xdut.xanalog.y)
+.endc
+.end

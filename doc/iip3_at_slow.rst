@@ -1,0 +1,44 @@
+IIP3 at the slow corner
+=======================
+
+The first cut missed the IIP3 limit of the specification (-2 dBm) at slow, where the gain is highest. The figures
+below come from schematic runs of the whole signal path (bias cell, core, IF filter, post-amplifier) at slow with
+two -25 dBm tones, the DAC, comparator and logic held in their reset state. IM3 is given at the quad collectors
+(core) and at the IF pins, relative to each tone.
+
+Cause
+-----
+
+The capacitively degenerated pair is not the limit. On its own, with ideal tails and resistive loads, it gives
+-66 dBc at these tones. The distortion comes from the quad's emitters: the signal current that reaches X and Y was
+about two thirds of the quad's bias current, so the quad's emitter resistance swings over the cycle and the share of
+current lost into R1/R2 and C_X moves with it. For a fixed core gain the modulation depth is set by the gain over the
+DC drop on R3/R4, so it can only be lowered by more drop or less gain. The post-amplifier adds about as much again.
+
+Attempts
+--------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Gain at slow
+     - IM3 core / IF
+     - IIP3 at slow
+   * - 0
+     - first cut: quad 0.5 mA per side into 511 ohm, R1 176 ohm, post-amplifier 0.8 mA
+     - 11.7 dB
+     - -44.5 / -41.3 dBc
+     - -3.7 dBm
+   * - 1
+     - R1 down to 150 ohm, to keep the pair out of saturation
+     - 10.6 dB
+     - -42.6 / -39.4 dBc
+     - -4.6 dBm
+   * - 2
+     - quad 1.0 mA per side into 400 ohm (0.4 V, possible once a capacitive divider halves the LO at the quad
+       bases), C_EE 1.73 pF, post-amplifier 1 mA into 500 ohm
+     - 11.8 dB
+     - -47.8 / -42.9 dBc
+     - -2.9 dBm
