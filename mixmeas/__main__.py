@@ -61,7 +61,7 @@ def run_iip3(args):
     table, t = load(args.file, args.rf, args.if_)
     stop = args.stop if args.stop is not None else args.start + 1e-6
     result = two_tone(t, signal(table, args.rf), signal(table, args.if_), args.lo, args.f1,
-                      args.f2, args.start, stop, r_diff=args.r_diff)
+                      args.f2, args.start, stop, r_diff=args.r_diff, baseline=args.baseline)
     for name in ("iip3_dbm", "iip3_low_dbm", "iip3_high_dbm", "pin_dbm", "im3_low_dbc",
                  "im3_high_dbc"):
         figure(name, result[name])
@@ -132,6 +132,7 @@ def parser():
     iip3.add_argument("--start", type=float, required=True)
     iip3.add_argument("--stop", type=float, help="default: start + 1 us")
     iip3.add_argument("--r-diff", type=float, default=100.0)
+    iip3.add_argument("--baseline", type=int, help="order of a drift polynomial removed from the IF output")
     iip3.set_defaults(run=run_iip3)
 
     wake = commands.add_parser("wake", help="wake-up time from the fall of pd")

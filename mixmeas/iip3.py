@@ -1,7 +1,7 @@
 import math
 
 from . import MeasureError
-from .spectrum import amplitude
+from .spectrum import amplitude, remove_baseline
 
 
 def dbm(v_peak, r_diff):
@@ -9,7 +9,7 @@ def dbm(v_peak, r_diff):
 
 
 def two_tone(t, v_rf_diff, v_if_diff, f_lo, f1, f2, t_start, t_stop, r_diff=100.0,
-             floor_margin_db=20.0, **options):
+             floor_margin_db=20.0, baseline=None, **options):
     """Input third-order intercept of a mixer from a two-tone transient.
 
     Each tone's input power is taken from its amplitude at the RF pins,
@@ -22,7 +22,11 @@ def two_tone(t, v_rf_diff, v_if_diff, f_lo, f1, f2, t_start, t_stop, r_diff=100.
 
     The numerical floor next to each output tone is its largest neighbour one
     bin (1 / window) away. A tone less than floor_margin_db above its floor
-    cannot be measured and raises MeasureError.
+    cannot be measured and raises MeasureError. With baseline = N the IF
+    output first loses a polynomial of order N fitted with the output tones
+    (spectrum.remove_baseline), for a slow drift such as a high-pass corner
+    settling through the window; the output must then hold no strong tone
+    far above the IF, which the fit would take for drift.
     """
     if f1 == f2:
         raise MeasureError("the two tones are at the same frequency")
@@ -42,6 +46,9 @@ def two_tone(t, v_rf_diff, v_if_diff, f_lo, f1, f2, t_start, t_stop, r_diff=100.
     pin = 0.5 * (pin_low + pin_high)
 
     # OUTPUT TONES AND FLOOR
+    if baseline is not None:
+        t, v_if_diff = remove_baseline(t, v_if_diff, t_start, t_stop, baseline, list(outputs.values()),
+                                       **{key: value for key, value in options.items() if key in ("f_max", "method")})
     bin_width = 1.0 / (t_stop - t_start)
     result = {"pin_low_dbm": pin_low, "pin_high_dbm": pin_high, "pin_dbm": pin}
     for name, freq in outputs.items():

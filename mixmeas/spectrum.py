@@ -95,3 +95,28 @@ def tone(t, x, freq, t_start, t_stop, f_max=10e9, method="cubic", cycle_tol=1e-3
 def amplitude(t, x, freq, t_start, t_stop, **options):
     """Peak amplitude of the tone at freq, as for tone()."""
     return abs(tone(t, x, freq, t_start, t_stop, **options))
+
+
+def remove_baseline(t, x, t_start, t_stop, order, freqs, f_max=10e9, method="cubic"):
+    """The signal less a polynomial of the given order, fitted over the window together with tones at freqs.
+
+    A slow settling drift through a rectangular window leaks into every bin; fitting it jointly with every tone
+    that matters keeps those tones out of the polynomial. Every tone of the signal above the floor that is sought
+    must be listed in freqs.
+    """
+    t, x = _check_trace(t, x)
+    if not 0 <= order <= 8:
+        raise MeasureError(f"baseline order {order} is outside 0 to 8")
+    t_start, t_stop = check_window(t, t_start, t_stop)
+    count = point_count(t, t_start, t_stop, f_max)
+    grid, values = resample(t, x, t_start, t_stop, count, method)
+
+    def span(times):
+        return 2 * (times - t_start) / (t_stop - t_start) - 1
+
+    columns = [span(grid) ** k for k in range(order + 1)]
+    for freq in freqs:
+        columns += [np.cos(2 * np.pi * freq * grid), np.sin(2 * np.pi * freq * grid)]
+    coefficients = np.linalg.lstsq(np.column_stack(columns), values, rcond=None)[0]
+    drift = sum(coefficients[k] * span(t) ** k for k in range(order + 1))
+    return t, x - drift

@@ -74,3 +74,16 @@ def test_same_tones_fail():
     rf, out = if_tones(t, 1e-4, 1e-4)
     with pytest.raises(MeasureError, match="same frequency"):
         two_tone(t, rf, out, F_LO, F1, F1, 0.0, 1e-6)
+
+
+def test_baseline_recovers_the_intercept_under_a_settling_drift():
+    t = uneven_time(1.5e-6, 20e-12)
+    rf = 0.05 * np.cos(2 * np.pi * F1 * t) + 0.05 * np.cos(2 * np.pi * F2 * t)
+    out = (0.1 * np.cos(2 * np.pi * 10e6 * t) + 0.1 * np.cos(2 * np.pi * 12e6 * t + 2.0)
+           + 1e-4 * np.cos(2 * np.pi * 8e6 * t + 0.5) + 1e-4 * np.cos(2 * np.pi * 14e6 * t - 0.5)
+           + 0.03 * np.exp(-t / 1e-6))
+    expected = dbm(0.05) + 20 * math.log10(0.1 / 1e-4) / 2
+    with pytest.raises(MeasureError, match="unmeasurable"):
+        two_tone(t, rf, out, F_LO, F1, F2, 0.5e-6, 1.5e-6, f_max=2e9)
+    result = two_tone(t, rf, out, F_LO, F1, F2, 0.5e-6, 1.5e-6, f_max=2e9, baseline=3)
+    assert result["iip3_dbm"] == pytest.approx(expected, abs=0.05)

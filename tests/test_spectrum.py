@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from mixmeas import MeasureError
-from mixmeas.spectrum import tone
+from mixmeas.spectrum import remove_baseline, tone
 from mixmeas.waves import read_table
 
 CASES = Path(__file__).parent / "cases"
@@ -68,3 +68,20 @@ def test_empty_window_fails():
     t = uneven_time(1e-6, 100e-12)
     with pytest.raises(MeasureError, match="empty"):
         tone(t, np.cos(2 * np.pi * 10e6 * t), 10e6, 0.5e-6, 0.5e-6)
+
+
+def test_baseline_removes_a_settling_drift():
+    t = np.linspace(0, 1e-6, 20001)
+    drift = 0.05 * np.exp(-t / 0.8e-6)
+    x = 0.1 * np.cos(2 * np.pi * 10e6 * t) + 1e-3 * np.cos(2 * np.pi * 8e6 * t) + drift
+    assert abs(tone(t, x, 9e6, 0, 1e-6, f_max=50e6)) > 1e-4
+    t, cleaned = remove_baseline(t, x, 0, 1e-6, 3, [8e6, 10e6], f_max=50e6)
+    assert abs(tone(t, cleaned, 9e6, 0, 1e-6, f_max=50e6)) < 2e-6
+    assert abs(tone(t, cleaned, 8e6, 0, 1e-6, f_max=50e6)) == pytest.approx(1e-3, rel=2e-3)
+    assert abs(tone(t, cleaned, 10e6, 0, 1e-6, f_max=50e6)) == pytest.approx(0.1, rel=1e-4)
+
+
+def test_baseline_order_out_of_range_fails():
+    t = np.linspace(0, 1e-6, 2001)
+    with pytest.raises(MeasureError, match="baseline order"):
+        remove_baseline(t, np.cos(2 * np.pi * 1e7 * t), 0, 1e-6, 12, [1e7], f_max=50e6)
