@@ -27,6 +27,9 @@ rln slon lo_n 50
 rl if_p if_n 10k
 cl if_p if_n 1p
 
+* IM3 lies 45 to 60 dB under the tones, so the tolerance is tighter than the other benches'.
+.options reltol=1e-4
+
 .control
 set wr_singlescale
 set wr_vecnames
