@@ -21,7 +21,8 @@ def two_tone(t, v_rf_diff, v_if_diff, f_lo, f1, f2, t_start, t_stop, r_diff=100.
     lower side.
 
     The numerical floor next to each output tone is its largest neighbour one
-    bin (1 / window) away. A tone less than floor_margin_db above its floor
+    bin (1 / window) away, for an IM3 tone on the side away from the
+    fundamentals. A tone less than floor_margin_db above its floor
     cannot be measured and raises MeasureError. With baseline = N the IF
     output first loses a polynomial of order N fitted with the output tones
     (spectrum.remove_baseline), for a slow drift such as a high-pass corner
@@ -57,6 +58,11 @@ def two_tone(t, v_rf_diff, v_if_diff, f_lo, f1, f2, t_start, t_stop, r_diff=100.
         neighbours = [f for f in neighbours
                       if f > 0.5 * bin_width
                       and all(abs(f - other) > 0.5 * bin_width for other in outputs.values())]
+        # The bin next to a fundamental holds that tone's own skirt (a slow drift of its level), which is no
+        # floor of an IM3 tone; the IM3 tone is judged by its neighbour on the far side.
+        if name.startswith("im3"):
+            neighbours = [f for f in neighbours
+                          if all(abs(f - outputs[strong]) > 1.5 * bin_width for strong in ("fund_low", "fund_high"))]
         if not neighbours:
             raise MeasureError(f"no free bin next to {freq:g} Hz to measure the floor; "
                                "lengthen the window")

@@ -87,3 +87,24 @@ def test_baseline_recovers_the_intercept_under_a_settling_drift():
         two_tone(t, rf, out, F_LO, F1, F2, 0.5e-6, 1.5e-6, f_max=2e9)
     result = two_tone(t, rf, out, F_LO, F1, F2, 0.5e-6, 1.5e-6, f_max=2e9, baseline=3)
     assert result["iip3_dbm"] == pytest.approx(expected, abs=0.05)
+
+
+def test_skirt_of_a_fundamental_is_not_the_floor_of_the_im3_tone():
+    t = uneven_time(1.5e-6, 20e-12)
+    rf = 0.05 * np.cos(2 * np.pi * F1 * t) + 0.05 * np.cos(2 * np.pi * F2 * t)
+    level = 1 + 0.004 * (t - 1e-6) / 1e-6
+    out = (0.1 * level * np.cos(2 * np.pi * 10e6 * t) + 0.1 * level * np.cos(2 * np.pi * 12e6 * t + 2.0)
+           + 3e-4 * np.cos(2 * np.pi * 8e6 * t + 0.5) + 3e-4 * np.cos(2 * np.pi * 14e6 * t - 0.5))
+    result = two_tone(t, rf, out, F_LO, F1, F2, 0.5e-6, 1.5e-6, f_max=2e9)
+    assert result["im3_high_floor_v"] < 2.5e-5
+    assert result["iip3_dbm"] == pytest.approx(dbm(0.05) + 10 * math.log10(0.1 / 3e-4), abs=0.15)
+
+
+def test_noise_on_the_far_side_still_makes_im3_unmeasurable():
+    t = uneven_time(1.5e-6, 20e-12)
+    rf = 0.05 * np.cos(2 * np.pi * F1 * t) + 0.05 * np.cos(2 * np.pi * F2 * t)
+    out = (0.1 * np.cos(2 * np.pi * 10e6 * t) + 0.1 * np.cos(2 * np.pi * 12e6 * t + 2.0)
+           + 1e-4 * np.cos(2 * np.pi * 8e6 * t + 0.5) + 1e-4 * np.cos(2 * np.pi * 14e6 * t - 0.5)
+           + 5e-5 * np.cos(2 * np.pi * 15e6 * t))
+    with pytest.raises(MeasureError, match="14 MHz.*unmeasurable"):
+        two_tone(t, rf, out, F_LO, F1, F2, 0.5e-6, 1.5e-6, f_max=2e9)
