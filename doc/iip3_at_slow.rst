@@ -1,7 +1,7 @@
 IIP3 at the slow corner
 =======================
 
-The first cut missed the IIP3 limit of the specification (-2 dBm) at slow, where the gain is highest. The figures
+The first cut of the core missed the IIP3 limit of the specification (-2 dBm) at slow, where the gain is highest. The figures
 below come from schematic runs of the whole signal path (bias cell, core, IF filter, post-amplifier) at slow with
 two -25 dBm tones, the DAC, comparator and logic held in their reset state. IM3 is given at the quad collectors
 (core) and at the IF pins, relative to each tone.
@@ -42,3 +42,11 @@ Attempts
      - 11.8 dB
      - -47.8 / -42.9 dBc
      - -2.9 dBm
+   * - 3
+     - as 2, with CF3 = CF1 (x = 1) for more loop gain in the post-amplifier, and the bench at reltol 1e-4
+     - 10.6 dB
+     - -44.9 dBc at the IF pins
+     - -1.84 dBm (met, signoff run of .ci/run)
+
+The limit is met at slow by 0.16 dB only. The gain at fast is 6.9 dB, under the 7.5 dB that the architecture keeps
+for extraction, so the gain window of the core is the next thing to widen.

@@ -24,7 +24,7 @@ build/logic/cal_fsm.json: synth/cal_fsm.ys rtl/cal_fsm.sv build/logic/sg13g2_std
 
 # HEADER OF THE GATED CORE
 # 0.3 um is near the least leakage for a given on-resistance. At 20 MHz the core drops about 1 mV on average and
-# 130 mV at its busiest clock edge, and the header leaks 36 nA when off (ff, 85 C, gate-level decks).
+# 140 mV at its busiest clock edge, and the header leaks 36 nA when off (ff, 85 C, gate-level decks).
 HEADER_SIZE := w=80u l=0.3u ng=16
 
 build/logic/cal_fsm_gates.spice build/logic/cal_logic_gates.spice &: build/logic/cal_fsm.json spice/cal_logic.sp \

@@ -30,7 +30,38 @@ wake-up. It runs from 1.425 to 1.575 V over -20 to 85 C, with a 905 MHz LO and a
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no layout is drawn yet), from the `signoff run` of `.ci/run` on a clean
+clone on 2026-12-23 at commit 92ce46d. Offset rows give the range over the 30 mismatch samples at tt, and pd_current is taken at 85 C at each corner. The noise figure
+is an estimate from .noise, as the noise bench explains. The verdict of that run was SIGNOFF OPEN: every transistor row
+was met, and the rows of parts not built yet (model, logic bench, flow) stand in signoff/pending.
+
+| Row | Limit | tt | slow | fast | Unit | Source |
+|---|---|---|---|---|---|---|
+| gain | ≥ 6 | 8.93 | 10.6 | 6.9 | dB | schematic |
+| iip3 | ≥ -2 | -0.284 | -1.84 | 1.69 | dBm | schematic |
+| nf_dsb | ≤ 14 | 12.9 |  |  | dB | schematic |
+| nf_dsb_stretch | ≤ 11 (stretch) | 12.9 |  |  | dB | schematic |
+| quad_noise_3lo | reported (stretch) | 1.37 |  |  | nV/rtHz | schematic |
+| quad_noise_5lo | reported (stretch) | 1.11 |  |  | nV/rtHz | schematic |
+| rf_port_passive | ≥ 0 | 23.1 | 25.1 | 21.1 | ohm | schematic |
+| hp_corner | ≤ 2 | 0.162 | 0.146 | 0.178 | MHz | schematic |
+| offset | ≤ 10 | 0.215 to 6.76 |  |  | mV | schematic |
+| offset_precal | reported (stretch) | 0.766 to 16.4 |  |  | mV | schematic |
+| wake | ≤ 3 | 2.15 | 2.15 | 2.09 | us | schematic |
+| function_typ | ≥ 6 | 8.81 |  |  | dB | schematic |
+| function | ≥ 6 | 8.81 | 10.5 | 6.74 | dB | schematic |
+| power | ≤ 14 | 12.3 |  |  | mW | schematic |
+| pd_current | ≤ 1 | 0.119 | 0.0178 | 0.529 | uA | schematic |
+| vce_powerdown | ≤ 1.5 | 0.437 | 0.434 | 0.43 | V | schematic |
+| vce_wake | ≤ 1.5 | 1.37 | 1.4 | 1.38 | V | schematic |
+| stability | ≥ 45 | 57.7 | 54 | 61 | deg | schematic |
+| startup | ≤ 1 | 0.314 | 0.193 | 0.176 | us | schematic |
+
+Further figures of the same run: the wake bench gives a post-amplifier base differential error of 0.02 mV when the
+search starts at every corner, and a base common-mode error of 17 to 168 mV that is not yet understood (it is listed in
+signoff/pending). The post-amplifier's closed-loop gain is -1.8 to -2.2 dB over the corners (if_chain bench), and the
+powerdown bench reads 32.8 uA at slow, -20 C, outside the specification's 85 C condition, also listed as open.
+
 
 ## Use
 
