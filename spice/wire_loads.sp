@@ -1,5 +1,5 @@
 * Estimated wire loads, one subcircuit per leaf cell
-* Values are first estimates from the floorplan of the architecture, about 0.2 fF/um of Metal2/Metal3 route.
+* Values are first estimates, about 0.2 fF/um of Metal2/Metal3 route over the expected lengths.
 * Each set is dropped once its leaf is drawn and extracted.
 
 .subckt wl_bias ntail vb_pair vb_quad gnd
