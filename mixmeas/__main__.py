@@ -90,8 +90,9 @@ def run_vce(args):
         raise MeasureError("give either --device entries or --netlist")
     devices = []
     if args.netlist:
-        devices = vce_columns(npn_devices(args.netlist, args.top))
-        print(f"npn checked: {len(npn_devices(args.netlist, args.top))} devices on {len(devices)} net pairs")
+        found = npn_devices(args.netlist, args.top)
+        devices = vce_columns(found)
+        print(f"npn checked: {len(found)} devices on {len(devices)} net pairs")
     for entry in args.device or []:
         parts = entry.split(":")
         if len(parts) != 3:
