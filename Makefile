@@ -27,6 +27,7 @@ build/netlist/%.spice: cells/%.sch
 	rm -f $(@D)/$*.raw.spice
 
 include mk/logic.mk
+include mk/records.mk
 
 # WHOLE MACRO AT TYPICAL
 typical: build

@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from mixmeas import MeasureError
 from mixmeas.contrib import group_contributions
-from mixmeas.noise import dsb_noise_factor
+from mixmeas.noise import dsb_noise_factor, frozen_phase_average, lo_phase_levels
 from mixmeas.rawfile import read_raw
 
 # ngspice has no periodic noise analysis, so the figure is an estimate: the quad is held with one side on, the core's
@@ -18,6 +18,9 @@ from mixmeas.rawfile import read_raw
 F_LO = 905e6
 F_IF = 10e6
 HARMONICS = (1, 3, 5, 7)
+HOLD = 160e-6
+LO_EMF = 0.2  # peak per pin, open circuit
+PHASES = 64
 
 # held quad: 160 uA through the 1.9 kohm base resistors puts the LO bases 0.3 V apart
 CIRCUIT = """
@@ -69,6 +72,33 @@ write if_z.raw v(if_p, if_n)
 .endc
 """
 
+# FROZEN PHASE
+# The LO pins are driven from 50 ohm sources for the transfer to the quad bases, then the quad is held by DC
+# currents at each LO level in turn and its noise and the LO port's are read at the IF pins.
+LO_SOURCES = """
+vlop slop 0 dc 0 ac 1
+vlon slon 0 dc 0 ac 1 180
+rlp slop lo_p 50
+rln slon lo_n 50
+"""
+TRANSFER_CONTROL = """
+.control
+set filetype=ascii
+op
+write hold_op.raw v(xdut.qp, xdut.qn)
+alter vrfp ac = 0
+alter vrfn ac = 0
+ac lin 1 {flo} {flo}
+write lo_transfer.raw v(xdut.qp, xdut.qn)
+.endc
+"""
+FROZEN_STEP = """alter iqp dc = {current}
+alter iqn dc = {current}
+noise v(if_p, if_n) vrfp lin 1 {fif} {fif} 1
+write frozen_{index}.raw
+"""
+FROZEN_DEVICES = (".xcore.xq3_", ".xcore.xq4_", ".xcore.xq5_", ".xcore.xq6_", ".xlo.", "rlp", "rln")
+
 # CONTRIBUTION GROUPS
 # Device paths are matched in order, and the first group that matches takes the device.
 CORE_GROUPS = [
@@ -113,9 +143,29 @@ def main():
     ties = Path.cwd() / "benches" / "reset_ties.sp"
     vdd = float(os.environ["SIGNOFF_VDD"])
     base = (f"* noise bench\n.include {header}\n.include {netlist}\n.include {top}\n.include {ties}\n"
-            + CIRCUIT.replace("{vdd}", f"{vdd}").replace("{hold}", "160u"))
+            + CIRCUIT.replace("{vdd}", f"{vdd}").replace("{hold}", f"{HOLD:g}"))
     run_deck("core.sp", base + CORE_CONTROL.format(f3=3 * F_LO, f5=5 * F_LO) + ".end\n", folder)
     run_deck("if.sp", base + IF_CONTROL.format(fif=F_IF) + ".end\n", folder)
+
+    # LO levels at the quad bases, held one at a time by currents scaled from the hold's own drop
+    frozen_base = base.replace("rlp lo_p 0 50\nrln lo_n 0 50\n", LO_SOURCES)
+    if frozen_base == base:
+        raise MeasureError("the LO source lines of the noise circuit were not found")
+    run_deck("transfer.sp", frozen_base + TRANSFER_CONTROL.format(flo=F_LO) + ".end\n", folder)
+    hold_drop = float(read_raw(folder / "hold_op.raw")["v(xdut.qp,xdut.qn)"][0].real)
+    lo_gain = abs(read_raw(folder / "lo_transfer.raw")["v(xdut.qp,xdut.qn)"][0]) / 2
+    levels, weights = lo_phase_levels(2 * LO_EMF * lo_gain, PHASES)
+    steps = "".join(FROZEN_STEP.format(current=HOLD * level / hold_drop, fif=F_IF, index=index)
+                    for index, level in enumerate(levels))
+    run_deck("frozen.sp", frozen_base + ".control\nset filetype=ascii\n" + steps + ".endc\n.end\n", folder)
+    frozen_psd = []
+    for index in range(PHASES):
+        plot = read_raw(folder / f"frozen_{index}.raw")
+        parts = group_contributions(plot, [("switching", FROZEN_DEVICES)])
+        if "switching" not in parts:
+            raise MeasureError(f"frozen level {index} holds no quad or LO port contribution")
+        frozen_psd.append(float(parts["switching"][0]))
+    quad_switching = frozen_phase_average(frozen_psd, weights)
 
     core = read_raw(folder / "core_noise.raw")
     core_z = read_raw(folder / "core_z.raw")
@@ -135,9 +185,12 @@ def main():
     if_groups = group_contributions(chain, IF_GROUPS, skip=CORE_DEVICES,
                                     split={"post_amp_base_shot": (BASE_SHOT, ("_ib", "_ibep"))})
     if_terms = {"if_" + name if name in core_terms else name: float(value[0]) for name, value in if_groups.items()}
+    if_terms["quad_switching"] = quad_switching
 
     result = dsb_noise_factor(core_terms, if_terms, z_if, F_LO, F_IF, HARMONICS)
     print("note: DSB estimate from .noise of the held-switched core and of the IF chain")
+    print(f"note: quad and LO port from a frozen-phase estimate at {PHASES} LO levels over half a period, "
+          "read at the IF and taken as white, added to the held run in nf_dsb_db as share_quad_switching")
     print(f"nf_dsb_db = {result['nf_db']:.4f}")
     for name, share in sorted(result["shares"].items()):
         print(f"share_{name} = {share:.4f}")
@@ -145,6 +198,8 @@ def main():
     for k, factor in result["conversion"].items():
         print(f"conversion_c{k} = {factor:.5f}")
     print(f"if_transimpedance_ohm = {z_if:.2f}")
+    print(f"lo_base_swing_v = {2 * LO_EMF * lo_gain:.4f}")
+    print(f"hold_drop_v = {hold_drop:.4f}")
     onoise = quad["onoise_spectrum"].real
     print(f"quad_noise_3lo_nv = {onoise[0] * 1e9:.4f}")
     print(f"quad_noise_5lo_nv = {onoise[1] * 1e9:.4f}")

@@ -5,17 +5,9 @@ vcc vcc 0 pwl(0 0 1u {vdd})
 vpd pd_drive 0 pwl(0 0 5u 0 5.001u {vdd} 7u {vdd} 7.001u 0)
 xrpd pd_drive pd 0 rppd w=1u l=4u b=0 m=1
 
-x1 vcc 0 pd ntail vb_pair vb_quad bias
-
-* LOADS
-* The tail gates of the whole macro, about 140 units, with their drains fed from vcc.
-xtails tail_drain ntail 0 0 sg13_lv_nmos w=560u l=1u ng=140 m=1
-xrtails vcc tail_drain 0 rppd w=20u l=10.7u b=0 m=1
-* Base currents follow the tails, so they are drawn by tail-gate devices.
-xbase_pair vb_pair ntail 0 0 sg13_lv_nmos w=3.2u l=1u ng=1 m=1
-xdec_pair vb_pair 0 cap_cmim w=60u l=60u m=1
-xbase_quad vb_quad ntail 0 0 sg13_lv_nmos w=0.4u l=1u ng=1 m=1
-xdec_quad vb_quad 0 cap_cmim w=40u l=40u m=1
+.include $ROOT/benches/bias_loads.sp
+x1 vcc 0 pd ntail vb_pair vb_quad sense sense bias
+xloads vcc 0 ntail vb_pair vb_quad bias_loads
 
 .tran 2n 11u
 

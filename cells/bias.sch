@@ -10,6 +10,9 @@ C {ipin.sym} -200 80 0 0 {name=p3 lab=pd}
 C {opin.sym} -200 120 0 0 {name=p4 lab=ntail}
 C {opin.sym} -200 160 0 0 {name=p5 lab=vb_pair}
 C {opin.sym} -200 200 0 0 {name=p6 lab=vb_quad}
+C {opin.sym} -200 240 0 0 {name=p7 lab=sense}
+C {ipin.sym} -200 280 0 0 {name=p8 lab=loop_in}
+T {loop break for the stability bench, joined at the level above} -160 280 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 0 0 0 {name=MI1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -204,7 +207,7 @@ w=0.5u
 l=2u
 }
 C {lab_pin.sym} 1420 410 0 1 {name=l65 lab=ctat_gate}
-C {lab_pin.sym} 1380 440 0 0 {name=l66 lab=sense}
+C {lab_pin.sym} 1380 440 0 0 {name=l66 lab=loop_in}
 C {lab_pin.sym} 1420 470 0 1 {name=l67 lab=m6_mid}
 C {lab_pin.sym} 1420 440 0 1 {name=l68 lab=gnd}
 T {stacked, keeps Q1 collector near 0.9 V, low PD leakage} 1430 480 0 0 0.18 0.18 {}
@@ -217,7 +220,7 @@ w=0.5u
 l=2u
 }
 C {lab_pin.sym} 120 630 0 1 {name=l69 lab=m6_mid}
-C {lab_pin.sym} 80 660 0 0 {name=l70 lab=sense}
+C {lab_pin.sym} 80 660 0 0 {name=l70 lab=loop_in}
 C {lab_pin.sym} 120 690 0 1 {name=l71 lab=gnd}
 C {lab_pin.sym} 120 660 0 1 {name=l72 lab=gnd}
 T {stacked with M6A} 130 700 0 0 0.18 0.18 {}

@@ -117,3 +117,35 @@ def dsb_noise_factor(core_terms, if_terms, if_gain, f_lo, f_if, harmonics=(1, 3,
         "folding_shares": {name: value / source for name, value in folded.items()},
         "conversion": factors,
     }
+
+
+def lo_phase_levels(amplitude, count, steepness=3.5):
+    """Levels of a flat-topped LO, amplitude * tanh(steepness * sin(theta)), at count phases over half a period.
+
+    The quad is symmetric, so the other half period repeats the same levels with the sign turned. The phases are
+    equally spaced in time, so each level carries the weight 1 / count.
+    """
+    if not count >= 1 or int(count) != count:
+        raise MeasureError(f"phase count {count!r} must be a positive whole number")
+    if not (math.isfinite(amplitude) and amplitude > 0):
+        raise MeasureError(f"LO amplitude {amplitude:g} V must be positive")
+    phases = (np.arange(count) + 0.5) * math.pi / count
+    levels = amplitude * np.tanh(steepness * np.sin(phases))
+    return levels, np.full(count, 1.0 / count)
+
+
+def frozen_phase_average(psds, weights):
+    """Time-weighted mean of the output PSDs of a switching stage held at each of its LO levels.
+
+    This is the quasi-static estimate of a cyclostationary noise: each noise generator is taken as white over the
+    LO harmonics, so that its average output power is the mean of its power over the levels.
+    """
+    psds = np.asarray(psds, dtype=float)
+    weights = np.asarray(weights, dtype=float)
+    if psds.ndim != 1 or psds.shape != weights.shape or psds.size < 1:
+        raise MeasureError("frozen-phase PSDs and weights differ in shape")
+    if not np.all(np.isfinite(psds)) or np.any(psds < 0):
+        raise MeasureError("a frozen-phase PSD is not a noise power")
+    if np.any(weights < 0) or not math.isclose(float(weights.sum()), 1.0, rel_tol=1e-9):
+        raise MeasureError("frozen-phase weights must be positive and add up to 1")
+    return float(np.dot(psds, weights))

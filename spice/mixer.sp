@@ -7,7 +7,7 @@
 * Every analog block with the calibration controls as ports. The logic sits in the parents below.
 .subckt mixer_analog vcc gnd rf_p rf_n lo_p lo_n if_p if_n pd
 + trim0 trim1 trim2 trim3 trim4 half fast_settle cal_en comp_en strobe comp
-xbias vcc gnd pd ntail vb_pair vb_quad bias
+xbias vcc gnd pd ntail vb_pair vb_quad bias_loop bias_loop bias
 xrf rf_p rf_n vb_pair bp bn gnd rf_input
 xlo lo_p lo_n vb_quad qp qn gnd lo_input
 xcore bp bn qp qn c1 c2 e1 e2 x y op on gnd mixer_core

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from mixmeas import MeasureError
-from mixmeas.noise import conversion_factor, dsb_noise_factor
+from mixmeas.noise import conversion_factor, dsb_noise_factor, frozen_phase_average, lo_phase_levels
 
 F_LO, F_IF = 905e6, 10e6
 
@@ -91,3 +91,34 @@ def test_frequency_outside_table_fails():
 def test_even_harmonic_fails():
     with pytest.raises(MeasureError, match="odd"):
         dsb_noise_factor({"source": flat(1e-18)}, {}, 1.0, F_LO, F_IF, (1, 2, 3))
+
+
+# FROZEN PHASE
+def test_lo_levels_spend_a_tenth_of_the_time_in_the_middle():
+    # |tanh(3.5 sin t)| < 0.5 for |sin t| < atanh(0.5) / 3.5, a fraction 2 asin(0.1569) / pi = 0.1003 of the time.
+    levels, weights = lo_phase_levels(0.2, 4000)
+    middle = (np.abs(levels) < 0.1).astype(float)
+    assert frozen_phase_average(middle, weights) == pytest.approx(2 * math.asin(math.atanh(0.5) / 3.5) / math.pi,
+                                                                  rel=5e-3)
+    assert levels.max() == pytest.approx(0.2 * math.tanh(3.5), rel=1e-4)
+    assert levels.min() > 0
+
+
+def test_frozen_average_weights_each_level_by_its_time():
+    assert frozen_phase_average([4e-18, 1e-18], [0.25, 0.75]) == pytest.approx(1.75e-18)
+    assert frozen_phase_average([1e-18, 4e-18], [0.75, 0.25]) == pytest.approx(1.75e-18)
+    levels, weights = lo_phase_levels(0.1, 16)
+    assert frozen_phase_average(np.full(16, 3e-18), weights) == pytest.approx(3e-18)
+
+
+def test_frozen_average_bad_input_fails():
+    with pytest.raises(MeasureError, match="shape"):
+        frozen_phase_average([1e-18, 2e-18], [1.0])
+    with pytest.raises(MeasureError, match="add up"):
+        frozen_phase_average([1e-18, 2e-18], [0.5, 0.6])
+    with pytest.raises(MeasureError, match="noise power"):
+        frozen_phase_average([1e-18, float("nan")], [0.5, 0.5])
+    with pytest.raises(MeasureError, match="positive whole"):
+        lo_phase_levels(0.2, 0)
+    with pytest.raises(MeasureError, match="positive"):
+        lo_phase_levels(-0.2, 8)
