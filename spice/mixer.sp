@@ -21,7 +21,6 @@ xcomp vcc gnd ntail if_p if_n strobe comp_en comp comparator
 xwl_bias ntail vb_pair vb_quad gnd wl_bias
 xwl_rf bp bn gnd wl_rf_input
 xwl_lo qp qn gnd wl_lo_input
-xwl_core bp bn c1 c2 e1 e2 x y op on gnd wl_mixer_core
 xwl_tail ntail gnd wl_core_tail
 xwl_filter op on gnd wl_if_filter
 xwl_post if_p if_n gnd wl_post_amp
