@@ -2,12 +2,14 @@ powerdown: supply current and npn collector-emitter voltages asleep, clock runni
 .include $ROOT/spice/mixer.sp
 .include $ROOT/build/logic/cal_logic_gates.spice
 
-vcc vcc 0 {vdd}
-vpd spd 0 {vdd}
+* Power-on with pd and rst_n tied high, so that the state asleep comes from a supply ramp and not from the
+* operating-point solver, which can leave latches balanced.
+vcc vcc 0 pwl(0 0 0.2u {vdd})
+vpd spd 0 pwl(0 0 0.2u {vdd})
 rpd spd pd 50
-vrst srst 0 {vdd}
+vrst srst 0 pwl(0 0 0.2u {vdd})
 rrst srst rst_n 50
-vclk sclk 0 pulse(0 {vdd} 10n 1n 1n 24n 50n)
+vclk sclk 0 pulse(0 {vdd} 0.31u 1n 1n 24n 50n)
 rclk sclk clk 50
 xdut vcc 0 rf_p rf_n lo_p lo_n if_p if_n pd clk rst_n ready mixer_gates
 
@@ -22,8 +24,15 @@ cl if_p if_n 1p
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-tran 1n 2u 0 1n
-meas tran idd avg i(vcc) from=1u to=2u
+save vcc#branch v(vcc) v(if_n) v(if_p) v(xdut.xanalog.c1) v(xdut.xanalog.c2) v(xdut.xanalog.e1) v(xdut.xanalog.e2)
++ v(xdut.xanalog.on) v(xdut.xanalog.op) v(xdut.xanalog.x) v(xdut.xanalog.xbias.q2_collector)
++ v(xdut.xanalog.xbias.q2_emitter) v(xdut.xanalog.xbias.replica) v(xdut.xanalog.xbias.sense)
++ v(xdut.xanalog.xcomp.collector_a) v(xdut.xanalog.xcomp.collector_b) v(xdut.xanalog.xcomp.emitter)
++ v(xdut.xanalog.xpost.ep) v(xdut.xanalog.xpost.f7) v(xdut.xanalog.xpost.f8) v(xdut.xanalog.y)
+tran 1n 5u 0 2n
+* After the ramp, nodes that float asleep settle through forward-biased junctions, which draws 0.7 uA at
+* 1 us and 0.09 uA at 4 us at slow, -20 C, so the current is taken late.
+meas tran idd avg i(vcc) from=4u to=5u
 let idd_ua = -idd * 1e6
 print idd_ua
 wrdata powerdown.txt v(vcc)

@@ -1,12 +1,14 @@
 wake: whole macro from power-down, calibration with the LO running, RF tone from ready
 .include $ROOT/spice/mixer.sp
 
-vcc vcc 0 {vdd}
-vpd spd 0 pwl(0 {vdd} 0.2u {vdd} 0.201u 0)
+* Power-on with pd high, then pd falls at 0.2 us. The state asleep comes from the supply ramp, not from the
+* operating-point solver.
+vcc vcc 0 pwl(0 0 0.1u {vdd})
+vpd spd 0 pwl(0 0 0.1u {vdd} 0.2u {vdd} 0.201u 0)
 rpd spd pd 50
-vrst srst 0 pwl(0 0 50n 0 51n {vdd})
+vrst srst 0 pwl(0 0 0.15u 0 0.151u {vdd})
 rrst srst rst_n 50
-vclk sclk 0 pulse(0 {vdd} 10n 1n 1n 24n 50n)
+vclk sclk 0 pulse(0 {vdd} 160n 1n 1n 24n 50n)
 rclk sclk clk 50
 xdut vcc 0 rf_p rf_n lo_p lo_n if_p if_n pd clk rst_n ready mixer
 
@@ -34,20 +36,30 @@ cl if_p if_n 1p
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-tran 50p 3.6u 0 50p
-let vth = v(vcc)[0] / 2
+save v(pd) v(ready) v(rf_p) v(rf_n) v(if_p) v(if_n) v(xdut.half) v(xdut.xanalog.xpost.b7) v(xdut.xanalog.xpost.b8)
++ v(vcc) v(xdut.xanalog.c1) v(xdut.xanalog.c2) v(xdut.xanalog.e1) v(xdut.xanalog.e2)
++ v(xdut.xanalog.on) v(xdut.xanalog.op) v(xdut.xanalog.x) v(xdut.xanalog.xbias.q2_collector)
++ v(xdut.xanalog.xbias.q2_emitter) v(xdut.xanalog.xbias.replica) v(xdut.xanalog.xbias.sense)
++ v(xdut.xanalog.xcomp.collector_a) v(xdut.xanalog.xcomp.collector_b) v(xdut.xanalog.xcomp.emitter)
++ v(xdut.xanalog.xpost.ep) v(xdut.xanalog.xpost.f7) v(xdut.xanalog.xpost.f8) v(xdut.xanalog.y)
+tran 50p 3.0u 0 50p
+let vth = v(vcc)[length(v(vcc)) - 1] / 2
 
-* post-amplifier bases when the search starts
+* post-amplifier bases at the start and the end of the search
+* The bases carry the IF filter's common-mode ripple at twice the LO, about 0.2 V peak to peak, so each level
+* is an average over the 200 ns (181 LO periods) before that instant, never a single sample.
 meas tran t_search when v(xdut.half)=$&vth rise=1
 meas tran t_search_end when v(xdut.half)=$&vth fall=1
+let t_start_from = t_search - 200n
+let t_end_from = t_search_end - 200n
 let b7 = v(xdut.xanalog.xpost.b7)
 let b8 = v(xdut.xanalog.xpost.b8)
 let base_cm = (b7 + b8) / 2
 let base_diff = b7 - b8
-meas tran cm_start find base_cm at=$&t_search
-meas tran cm_end find base_cm at=$&t_search_end
-meas tran diff_start find base_diff at=$&t_search
-meas tran diff_end find base_diff at=$&t_search_end
+meas tran cm_start avg base_cm from=$&t_start_from to=$&t_search
+meas tran cm_end avg base_cm from=$&t_end_from to=$&t_search_end
+meas tran diff_start avg base_diff from=$&t_start_from to=$&t_search
+meas tran diff_end avg base_diff from=$&t_end_from to=$&t_search_end
 let base_cm_v = cm_start
 let base_cm_error_mv = (cm_start - cm_end) * 1000
 let base_diff_error_mv = (diff_start - diff_end) * 1000

@@ -581,7 +581,7 @@ m=1
 w=1u
 l=0.13u
 }
-C {lab_pin.sym} 1420 1730 0 1 {name=l209 lab=vcc}
+C {lab_pin.sym} 1420 1730 0 1 {name=l209 lab=nor_c}
 C {lab_pin.sym} 1380 1760 0 0 {name=l210 lab=decide_a}
 C {lab_pin.sym} 1420 1790 0 1 {name=l211 lab=nor_a}
 C {lab_pin.sym} 1420 1760 0 1 {name=l212 lab=vcc}
@@ -677,3 +677,55 @@ C {lab_pin.sym} 80 2200 0 0 {name=l238 lab=held_n}
 C {lab_pin.sym} 120 2230 0 1 {name=l239 lab=gnd}
 C {lab_pin.sym} 120 2200 0 1 {name=l240 lab=gnd}
 T {output inverter} 130 2240 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 2200 0 0 {name=NEP
+model=sg13_lv_pmos
+spiceprefix=X
+ng=1
+m=1
+w=1u
+l=0.13u
+}
+C {lab_pin.sym} 380 2170 0 1 {name=l241 lab=vcc}
+C {lab_pin.sym} 340 2200 0 0 {name=l242 lab=clear}
+C {lab_pin.sym} 380 2230 0 1 {name=l243 lab=nor_c}
+C {lab_pin.sym} 380 2200 0 1 {name=l244 lab=vcc}
+T {NOR latch, third input clears held while comp_en is low} 390 2240 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 2200 0 0 {name=NEN
+model=sg13_lv_nmos
+spiceprefix=X
+ng=1
+m=1
+w=0.3u
+l=0.13u
+}
+C {lab_pin.sym} 640 2170 0 1 {name=l245 lab=held}
+C {lab_pin.sym} 600 2200 0 0 {name=l246 lab=clear}
+C {lab_pin.sym} 640 2230 0 1 {name=l247 lab=gnd}
+C {lab_pin.sym} 640 2200 0 1 {name=l248 lab=gnd}
+T {asleep the latch rests with comp low, never at its balance point} 650 2240 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 880 2200 0 0 {name=CLP
+model=sg13_lv_pmos
+spiceprefix=X
+ng=1
+m=1
+w=0.5u
+l=0.13u
+}
+C {lab_pin.sym} 900 2170 0 1 {name=l249 lab=vcc}
+C {lab_pin.sym} 860 2200 0 0 {name=l250 lab=comp_en}
+C {lab_pin.sym} 900 2230 0 1 {name=l251 lab=clear}
+C {lab_pin.sym} 900 2200 0 1 {name=l252 lab=vcc}
+T {inverter of comp_en} 910 2240 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1140 2200 0 0 {name=CLN
+model=sg13_lv_nmos
+spiceprefix=X
+ng=1
+m=1
+w=0.3u
+l=0.13u
+}
+C {lab_pin.sym} 1160 2170 0 1 {name=l253 lab=clear}
+C {lab_pin.sym} 1120 2200 0 0 {name=l254 lab=comp_en}
+C {lab_pin.sym} 1160 2230 0 1 {name=l255 lab=gnd}
+C {lab_pin.sym} 1160 2200 0 1 {name=l256 lab=gnd}
+T {inverter of comp_en} 1170 2240 0 0 0.18 0.18 {}

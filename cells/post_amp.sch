@@ -42,7 +42,7 @@ m=1
 w=51.6u
 l=51.6u
 }
-C {lab_pin.sym} 620 -30 0 0 {name=l5 lab=p7}
+C {lab_pin.sym} 620 -30 0 0 {name=l5 lab=f7}
 C {lab_pin.sym} 620 30 0 0 {name=l6 lab=b7}
 T {CF3 4.0 pF, CF1/CF3 = 1 for loop gain and linearity} 650 40 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 880 0 0 0 {name=CF4
@@ -52,7 +52,7 @@ m=1
 w=51.6u
 l=51.6u
 }
-C {lab_pin.sym} 880 -30 0 0 {name=l7 lab=p8}
+C {lab_pin.sym} 880 -30 0 0 {name=l7 lab=f8}
 C {lab_pin.sym} 880 30 0 0 {name=l8 lab=b8}
 T {CF4 mirror of CF3} 910 40 0 0 0.18 0.18 {}
 C {sg13g2_pr/npn13G2.sym} 1140 0 0 0 {name=Q7_1
@@ -185,7 +185,7 @@ spiceprefix=X
 Nx=1
 }
 C {lab_pin.sym} 1160 410 0 1 {name=l53 lab=vcc}
-C {lab_pin.sym} 1120 440 0 0 {name=l54 lab=outn}
+C {lab_pin.sym} 1120 440 0 0 {name=l54 lab=fb7}
 C {lab_pin.sym} 1160 470 0 1 {name=l55 lab=f7}
 C {lab_pin.sym} 1160 440 0 1 {name=l56 lab=gnd}
 T {follower into CF3} 1170 480 0 0 0.18 0.18 {}
@@ -195,7 +195,7 @@ spiceprefix=X
 Nx=1
 }
 C {lab_pin.sym} 1420 410 0 1 {name=l57 lab=vcc}
-C {lab_pin.sym} 1380 440 0 0 {name=l58 lab=outp}
+C {lab_pin.sym} 1380 440 0 0 {name=l58 lab=fb8}
 C {lab_pin.sym} 1420 470 0 1 {name=l59 lab=f8}
 C {lab_pin.sym} 1420 440 0 1 {name=l60 lab=gnd}
 T {follower into CF4} 1430 480 0 0 0.18 0.18 {}
@@ -301,59 +301,46 @@ C {lab_pin.sym} 340 880 0 0 {name=l86 lab=hard_n}
 C {lab_pin.sym} 380 910 0 1 {name=l87 lab=b8}
 C {lab_pin.sym} 380 880 0 1 {name=l88 lab=vcc}
 T {M2 mirror of M1} 390 920 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 880 0 0 {name=S3
-model=sg13_lv_nmos
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 880 0 0 {name=SF7
+model=sg13_lv_pmos
 spiceprefix=X
 ng=1
 m=1
-w=10u
+w=4u
 l=0.13u
 }
-C {lab_pin.sym} 640 850 0 1 {name=l89 lab=f7}
-C {lab_pin.sym} 600 880 0 0 {name=l90 lab=cal_en_n}
-C {lab_pin.sym} 640 910 0 1 {name=l91 lab=p7}
-C {lab_pin.sym} 640 880 0 1 {name=l92 lab=gnd}
-T {feedback switch, 0.2 kohm keeps its pole above 200 MHz} 650 920 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 880 880 0 0 {name=S4
-model=sg13_lv_nmos
+C {lab_pin.sym} 640 850 0 1 {name=l89 lab=outn}
+C {lab_pin.sym} 600 880 0 0 {name=l90 lab=cal_en}
+C {lab_pin.sym} 640 910 0 1 {name=l91 lab=fb7}
+C {lab_pin.sym} 640 880 0 1 {name=l92 lab=vcc}
+T {follower input switch, open during calibration} 650 920 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 880 880 0 0 {name=SF8
+model=sg13_lv_pmos
 spiceprefix=X
 ng=1
 m=1
-w=10u
+w=4u
 l=0.13u
 }
-C {lab_pin.sym} 900 850 0 1 {name=l93 lab=f8}
-C {lab_pin.sym} 860 880 0 0 {name=l94 lab=cal_en_n}
-C {lab_pin.sym} 900 910 0 1 {name=l95 lab=p8}
-C {lab_pin.sym} 900 880 0 1 {name=l96 lab=gnd}
-T {feedback switch} 910 920 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1140 880 0 0 {name=S5
-model=sg13_lv_nmos
-spiceprefix=X
-ng=1
-m=1
-w=1u
-l=0.13u
-}
-C {lab_pin.sym} 1160 850 0 1 {name=l97 lab=mid}
-C {lab_pin.sym} 1120 880 0 0 {name=l98 lab=cal_en}
-C {lab_pin.sym} 1160 910 0 1 {name=l99 lab=p7}
-C {lab_pin.sym} 1160 880 0 1 {name=l100 lab=gnd}
-T {holds the free plate at the follower midpoint during calibration} 1170 920 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 880 0 0 {name=S6
-model=sg13_lv_nmos
+C {lab_pin.sym} 900 850 0 1 {name=l93 lab=outp}
+C {lab_pin.sym} 860 880 0 0 {name=l94 lab=cal_en}
+C {lab_pin.sym} 900 910 0 1 {name=l95 lab=fb8}
+C {lab_pin.sym} 900 880 0 1 {name=l96 lab=vcc}
+T {follower input switch} 910 920 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1140 880 0 0 {name=SB
+model=sg13_lv_pmos
 spiceprefix=X
 ng=1
 m=1
 w=1u
 l=0.13u
 }
-C {lab_pin.sym} 1420 850 0 1 {name=l101 lab=mid}
-C {lab_pin.sym} 1380 880 0 0 {name=l102 lab=cal_en}
-C {lab_pin.sym} 1420 910 0 1 {name=l103 lab=p8}
-C {lab_pin.sym} 1420 880 0 1 {name=l104 lab=gnd}
-T {holds the free plate at the follower midpoint} 1430 920 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 100 1100 0 0 {name=RM7
+C {lab_pin.sym} 1160 850 0 1 {name=l97 lab=fb7}
+C {lab_pin.sym} 1120 880 0 0 {name=l98 lab=cal_en_n}
+C {lab_pin.sym} 1160 910 0 1 {name=l99 lab=fb8}
+C {lab_pin.sym} 1160 880 0 1 {name=l100 lab=vcc}
+T {During calibration both followers see the IF midpoint, so each free plate already carries its own follower offset and reconnection leaves no step.} 1170 920 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 100 1100 0 0 {name=RF7
 model=rppd
 spiceprefix=X
 b=0
@@ -362,10 +349,10 @@ body=gnd
 w=1u
 l=76u
 }
-C {lab_pin.sym} 100 1070 0 0 {name=l105 lab=f7}
-C {lab_pin.sym} 100 1130 0 0 {name=l106 lab=mid}
-T {20 kohm, midpoint of the follower outputs} 130 1140 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 360 1100 0 0 {name=RM8
+C {lab_pin.sym} 100 1070 0 0 {name=l105 lab=outn}
+C {lab_pin.sym} 100 1130 0 0 {name=l106 lab=fb7}
+T {20 kohm midpoint, shorted by SF7 in operation} 130 1140 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 360 1100 0 0 {name=RF8
 model=rppd
 spiceprefix=X
 b=0
@@ -374,9 +361,9 @@ body=gnd
 w=1u
 l=76u
 }
-C {lab_pin.sym} 360 1070 0 0 {name=l107 lab=f8}
-C {lab_pin.sym} 360 1130 0 0 {name=l108 lab=mid}
-T {20 kohm} 390 1140 0 0 0.18 0.18 {}
+C {lab_pin.sym} 360 1070 0 0 {name=l141 lab=outp}
+C {lab_pin.sym} 360 1130 0 0 {name=l142 lab=fb8}
+T {20 kohm, each pin supplies one follower base current in both states} 390 1140 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 620 1100 0 0 {name=MN1
 model=sg13_lv_nmos
 spiceprefix=X
