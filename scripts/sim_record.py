@@ -44,6 +44,9 @@ def main():
     args = parser.parse_args()
     sim = [word for word in args.sim if word != "--"]
 
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
+                           text=True).stdout.strip()
     command = ["signoff", "sim", args.config, *sim, "--out", args.out]
     result = subprocess.run(command, capture_output=True, text=True)
     Path(args.out).mkdir(parents=True, exist_ok=True)
@@ -67,9 +70,6 @@ def main():
         print("sim_record: the run gave no figure", file=sys.stderr)
         return 1
 
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
-                           text=True).stdout.strip()
     lines = [args.title, "=" * len(args.title), ""]
     if args.text:
         lines += [args.text, ""]
