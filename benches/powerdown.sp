@@ -26,7 +26,7 @@ set wr_vecnames
 set numdgt=12
 save vcc#branch v(vcc) v(if_n) v(if_p) v(xdut.xanalog.c1) v(xdut.xanalog.c2) v(xdut.xanalog.e1) v(xdut.xanalog.e2)
 + v(xdut.xanalog.on) v(xdut.xanalog.op) v(xdut.xanalog.x) v(xdut.xanalog.xbias.q2_collector)
-+ v(xdut.xanalog.xbias.q2_emitter) v(xdut.xanalog.xbias.replica) v(xdut.xanalog.xbias.sense)
++ v(xdut.xanalog.xbias.q2_emitter) v(xdut.xanalog.xbias.replica) v(xdut.xanalog.bias_loop)
 + v(xdut.xanalog.xcomp.collector_a) v(xdut.xanalog.xcomp.collector_b) v(xdut.xanalog.xcomp.emitter)
 + v(xdut.xanalog.xpost.ep) v(xdut.xanalog.xpost.f7) v(xdut.xanalog.xpost.f8) v(xdut.xanalog.y)
 tran 1n 5u 0 2n
@@ -38,7 +38,7 @@ print idd_ua
 wrdata powerdown.txt v(vcc)
 + v(if_n) v(if_p) v(xdut.xanalog.c1) v(xdut.xanalog.c2) v(xdut.xanalog.e1) v(xdut.xanalog.e2)
 + v(xdut.xanalog.on) v(xdut.xanalog.op) v(xdut.xanalog.x) v(xdut.xanalog.xbias.q2_collector)
-+ v(xdut.xanalog.xbias.q2_emitter) v(xdut.xanalog.xbias.replica) v(xdut.xanalog.xbias.sense)
++ v(xdut.xanalog.xbias.q2_emitter) v(xdut.xanalog.xbias.replica) v(xdut.xanalog.bias_loop)
 + v(xdut.xanalog.xcomp.collector_a) v(xdut.xanalog.xcomp.collector_b) v(xdut.xanalog.xcomp.emitter)
 + v(xdut.xanalog.xpost.ep) v(xdut.xanalog.xpost.f7) v(xdut.xanalog.xpost.f8) v(xdut.xanalog.y)
 .endc

@@ -39,7 +39,7 @@ set numdgt=12
 save v(pd) v(ready) v(rf_p) v(rf_n) v(if_p) v(if_n) v(xdut.half) v(xdut.xanalog.xpost.b7) v(xdut.xanalog.xpost.b8)
 + v(vcc) v(xdut.xanalog.c1) v(xdut.xanalog.c2) v(xdut.xanalog.e1) v(xdut.xanalog.e2)
 + v(xdut.xanalog.on) v(xdut.xanalog.op) v(xdut.xanalog.x) v(xdut.xanalog.xbias.q2_collector)
-+ v(xdut.xanalog.xbias.q2_emitter) v(xdut.xanalog.xbias.replica) v(xdut.xanalog.xbias.sense)
++ v(xdut.xanalog.xbias.q2_emitter) v(xdut.xanalog.xbias.replica) v(xdut.xanalog.bias_loop)
 + v(xdut.xanalog.xcomp.collector_a) v(xdut.xanalog.xcomp.collector_b) v(xdut.xanalog.xcomp.emitter)
 + v(xdut.xanalog.xpost.ep) v(xdut.xanalog.xpost.f7) v(xdut.xanalog.xpost.f8) v(xdut.xanalog.y)
 tran 50p 3.0u 0 50p
@@ -68,7 +68,7 @@ print base_cm_v base_cm_error_mv base_diff_error_mv
 wrdata wake.txt v(pd) v(ready) v(rf_p) v(rf_n) v(if_p) v(if_n)
 + v(vcc) v(xdut.xanalog.c1) v(xdut.xanalog.c2) v(xdut.xanalog.e1) v(xdut.xanalog.e2)
 + v(xdut.xanalog.on) v(xdut.xanalog.op) v(xdut.xanalog.x) v(xdut.xanalog.xbias.q2_collector)
-+ v(xdut.xanalog.xbias.q2_emitter) v(xdut.xanalog.xbias.replica) v(xdut.xanalog.xbias.sense)
++ v(xdut.xanalog.xbias.q2_emitter) v(xdut.xanalog.xbias.replica) v(xdut.xanalog.bias_loop)
 + v(xdut.xanalog.xcomp.collector_a) v(xdut.xanalog.xcomp.collector_b) v(xdut.xanalog.xcomp.emitter)
 + v(xdut.xanalog.xpost.ep) v(xdut.xanalog.xpost.f7) v(xdut.xanalog.xpost.f8) v(xdut.xanalog.y)
 .endc
