@@ -47,6 +47,13 @@ Attempts
      - 10.6 dB
      - -44.9 dBc at the IF pins
      - -1.84 dBm (met, signoff run of .ci/run)
+   * - 4
+     - as 3, with R3/R4 of rsil (403 ohm, 3100 ppm/K), so the gain falls cold; iip3 testbench copy that also
+       saves the quad collectors, run with ``signoff sim`` at slow
+     - 9.6 dB (drift fitted out)
+     - -47.7 / -45.2 dBc
+     - -1.69 dBm
 
-The limit is met at slow by 0.16 dB only. The gain at fast is 6.9 dB, under the 7.5 dB that the architecture keeps
-for extraction, so the gain window of the core is the next thing to widen.
+Attempt 3 met the limit at slow by 0.16 dB only, with 6.9 dB of gain at fast, under the 7.5 dB that the
+architecture keeps for extraction. Attempt 4 comes from the work on the gain window (see Gain window, Attempts),
+which also found that at 1 mA per side the quad's current is no longer the main lever: the IM3 arises at X/Y.
