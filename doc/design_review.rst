@@ -96,3 +96,77 @@ row gives the failing case, its severity, the fix and the bench or test of this 
      - risks pd_current
      - The powerdown bench runs the synthesised logic as standard cells at transistor level.
      - powerdown bench at 85 C
+
+Review of the first landed circuit
+----------------------------------
+
+The first whole circuit was then read as at a design review, with extra runs of its benches at other stimuli and
+corners. Its cases L1 to L7 are below. The figures come from the schematic with the estimated wire loads unless
+the row says that the mixer core was extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The gain spread 3.7 dB over the corners, mostly as the product of R3 and C_EE. It read 6.9 dB at fast and
+       6.15 dB at ss transistors with bcs passives (85 C, 1.425 V), and IIP3 read -1.84 dBm at slow and -2.04 dBm
+       at ff transistors with wcs passives (-20 C, 1.575 V), too narrow a window for a drawn core.
+     - blocks gain extracted, iip3 at the crossings
+     - The quad loads R3/R4 are rsil, whose temperature coefficient lifts the gain hot and lowers it cold. Over the
+       four corners the spread fell from 5.0 to 3.3 dB. Gain is 7.85 dB at fast and 7.10 dB at
+       slow_devices_fast_passives, IIP3 -1.69 dBm at slow and -1.82 dBm at fast_devices_slow_passives. The
+       margin aims (7.5 dB and -1 dBm) are still missed at three of the four corners after three recorded
+       attempts (the note on the gain window) and stand in signoff/pending.
+     - gain and iip3 benches at every corner; ``make crossings``
+   * - L2
+     - With another mismatch draw, calibration left up to 9.0 mV, and three samples ended worse than they began.
+       The free plates of CF3/CF4 stepped by the followers' mismatch when they were reconnected, and the step
+       decayed through the weak base bias for microseconds after ready.
+     - blocks offset
+     - CF3/CF4 stay on the followers. During calibration the followers are driven from the midpoint of the IF
+       pins, so reconnection moves each plate by half the residual offset only (the note on the offset after
+       reconnection). Over 60 samples at tt (two draws) the offset after calibration is 0.21 to 4.12 mV.
+     - offset bench, 30 samples in CI; ``make offset-100``
+   * - L3
+     - At slow, -20 C the power-down state came from source stepping, which left the comparator's set-reset latch
+       at its balance point, drawing 32.8 uA.
+     - risks pd_current, vce_powerdown
+     - The latch is cleared while comp_en is low, and the powerdown and wake benches reach power-down from a
+       supply ramp with pd high (the note on the comparator latch in power-down). The cold reading is 0.10 uA.
+     - powerdown bench at every corner, at its own temperature and at 85 C
+   * - L4
+     - The post-amplifier's base common mode seemed to move 17 to 168 mV during the search.
+     - risks offset, wake
+     - The bench sampled a ripple at twice the LO. Averaged over 200 ns the common mode moves a few millivolts,
+       the tail of the base-current drop across the base resistors, and the differential error is 0.13 mV (the
+       note on the post-amplifier base common mode).
+     - wake bench, base_cm_error_mv and base_diff_error_mv at every corner
+   * - L5
+     - The stability bench opened only the post-amplifier's loop, not the bias cell's.
+     - blocks stability
+     - The bias cell brings its loop out at the M6 gates (sense and loop_in, joined at the level above). The
+       stability bench opens it by double injection in a second bias cell with the macro's loads and prints
+       each loop's phase margin. The bias loop has 70 to 71 deg with 50 dB of loop gain at every corner, the
+       post-amplifier 54 to 61 deg.
+     - stability bench, pm_bias_deg and pm_post_amp_deg
+   * - L6
+     - The noise estimate held the quad fully switched, so its noise and the LO port's during the LO transitions
+       were not counted.
+     - risks nf_dsb
+     - The noise bench holds the LO at 64 levels over half a period (its flat-topped waveform, scaled by the
+       transfer to the quad bases from an .ac run), reads the quad's and LO port's noise at the IF at each, and
+       adds the time average as share_quad_switching. At tt the term is 0.97 of the source noise, and the
+       estimate rose from 12.9 to 13.07 dB (before the rsil quad loads).
+     - noise bench, share_quad_switching
+   * - L7
+     - The sign-off alone took 1795 s on 8 cores before extraction, faults and the model.
+     - risks CI time
+     - The offset bench runs 7.5 us instead of 12.6 us (about 2 min a sample), the wake bench 3.0 us with only the
+       nodes its measures need, and .ci/run prints its own time.
+     - time printed by .ci/run

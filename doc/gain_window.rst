@@ -261,6 +261,44 @@ The powerdown testbench of that version stopped on a vector of the bias cell (xb
 cell there), so vce_powerdown was not read from it. The wake testbench (vce_wake) was not run. Each gain run took 330 to 460 s and
 each iip3 run 680 to 1050 s on one core.
 
+With the drawn core
+-------------------
+
+The same R3/R4 were also run in a copy of the repository that simulates the extracted mixer core and holds the
+reworked post-amplifier, with the same commands (gain and IIP3 testbench figures, drift included in the gain):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - sdfp
+     - fdsp
+   * - gain_db
+     - 8.88
+     - not run
+     - 7.79
+     - 7.00
+     - not run
+   * - power_mw
+     - 12.29
+     -
+     - 14.72
+     - 12.66
+     -
+   * - iip3_dbm
+     - not run
+     - -1.86
+     - not run
+     - not run
+     - -2.05
+
+IIP3 at fdsp is under the specification's -2 dBm there by 0.05 dB. That version was not run without the rsil
+loads, so the share of the drawn core and of the post-amplifier rework in the 0.17 to 0.23 dB lost against the
+table above is not known. The powerdown testbench stopped there on the same vector.
+
 Testbench time
 --------------
 
