@@ -30,7 +30,7 @@ wake-up. It runs from 1.425 to 1.575 V over -20 to 85 C, with a 905 MHz LO and a
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), from the `signoff run` of `.ci/run` on a clean
+The mixer core is now drawn (layout/mixer_core.tcl) and every bench of signoff/mixer.toml simulates it extracted; signoff/mixer_core.toml signs the core off on its own (drc, lvs, pex and its core_gm row). The table below has not yet been rerun on that circuit. Every figure below comes from the schematic (before the core was drawn), from the `signoff run` of `.ci/run` on a clean
 clone on 2026-12-23 at commit 92ce46d. Offset rows give the range over the 30 mismatch samples at tt, and pd_current is taken at 85 C at each corner. The noise figure
 is an estimate from .noise, as the noise bench explains. The verdict of that run was SIGNOFF OPEN: every transistor row
 was met, and the rows of parts not built yet (model, logic bench, flow) stand in signoff/pending.
