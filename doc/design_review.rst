@@ -152,8 +152,11 @@ the row says that the mixer core was extracted.
      - blocks stability
      - The bias cell brings its loop out at the M6 gates (sense and loop_in, joined at the level above). The
        stability bench opens it by double injection in a second bias cell with the macro's loads and prints
-       each loop's phase margin. The bias loop has 70 to 71 deg with 50 dB of loop gain at every corner, the
-       post-amplifier 54 to 61 deg.
+       each loop's phase margin. The bias loop has 70 to 71 deg with 50 dB of loop gain at every corner. Once the
+       L2 fix kept CF3/CF4 on the followers, the post-amplifier's loop had no break left in the bench, so it is
+       now opened the same way at the follower bases, in a copy of the netlist made by the bench (command
+       bench stability): 65.8, 69.1 and 71.0 deg at slow, tt and fast, with a loop gain of 3.3 to 3.9 at
+       10 MHz (``signoff sim signoff/mixer.toml stability --corner CORNER``, extracted core).
      - stability bench, pm_bias_deg and pm_post_amp_deg
    * - L6
      - The noise estimate held the quad fully switched, so its noise and the LO port's during the LO transitions
