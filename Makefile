@@ -38,8 +38,15 @@ typical: build
 pytest:
 	$(PYTHON) -m pytest -q
 
+# The configurations run side by side, and each log is printed whole once all have ended.
 signoff: build
-	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+	@mkdir -p build/logs; pids=(); \
+	for config in $(CONFIGS); do \
+	  signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids+=($$!); \
+	done; \
+	status=0; for pid in "$${pids[@]}"; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do echo "== signoff run $$config"; cat build/logs/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 test: build pytest logic-test signoff
 	@echo "== signoff/pending"; cat signoff/pending

@@ -40,6 +40,8 @@ def main():
     parser.add_argument("--title", required=True)
     parser.add_argument("--text", default="")
     parser.add_argument("--record", required=True)
+    parser.add_argument("--compare-schematic", action="store_true",
+                        help="run once with --schematic and once extracted, side by side")
     parser.add_argument("sim", nargs=argparse.REMAINDER, help="arguments after -- go to signoff sim")
     args = parser.parse_args()
     sim = [word for word in args.sim if word != "--"]
@@ -47,38 +49,48 @@ def main():
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
     dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
                            text=True).stdout.strip()
-    command = ["signoff", "sim", args.config, *sim, "--out", args.out]
-    result = subprocess.run(command, capture_output=True, text=True)
-    Path(args.out).mkdir(parents=True, exist_ok=True)
-    (Path(args.out) / "sim.log").write_text(result.stdout + result.stderr)
-    values = Path(args.out) / "spec" / "values.csv"
-    if not values.exists():
-        print(f"sim_record: signoff sim wrote no figures (exit {result.returncode}); see {args.out}/sim.log",
-              file=sys.stderr)
-        return 1
-
-    bounds = limits(args.limits)
+    runs = [("", [])] if not args.compare_schematic else [("schematic", ["--schematic"]), ("extracted", [])]
     table = {}
     places = []
-    with values.open() as handle:
-        for entry in csv.DictReader(handle):
-            row, where = entry["row"], entry["where"]
-            if where not in places:
-                places.append(where)
-            table.setdefault(row, {})[where] = (float(entry["value"]), entry["netlist"])
+    commands = []
+    endings = []
+    for label, extra in runs:
+        out = Path(args.out) / label if label else Path(args.out)
+        command = ["signoff", "sim", args.config, *sim, *extra, "--out", str(out)]
+        commands.append(command)
+        result = subprocess.run(command, capture_output=True, text=True)
+        out.mkdir(parents=True, exist_ok=True)
+        (out / "sim.log").write_text(result.stdout + result.stderr)
+        endings.append((result.returncode, (result.stdout.strip().splitlines() or ["(none)"])[-1]))
+        values = out / "spec" / "values.csv"
+        if not values.exists():
+            print(f"sim_record: signoff sim wrote no figures (exit {result.returncode}); see {out}/sim.log",
+                  file=sys.stderr)
+            return 1
+        with values.open() as handle:
+            for entry in csv.DictReader(handle):
+                row = entry["row"]
+                where = f"{entry['where']} {label}".strip()
+                if where not in places:
+                    places.append(where)
+                table.setdefault(row, {})[where] = (float(entry["value"]), entry["netlist"])
     if not table:
         print("sim_record: the run gave no figure", file=sys.stderr)
         return 1
+    if args.compare_schematic:
+        places.sort(key=lambda where: (where.rsplit(" ", 1)[0], where.endswith("extracted")))
 
+    bounds = limits(args.limits)
     lines = [args.title, "=" * len(args.title), ""]
     if args.text:
         lines += [args.text, ""]
     lines += [f"Made by ``make {args.record}`` on {datetime.date.today().isoformat()} at commit "
-              f"{commit}{' with uncommitted changes' if dirty else ''}, which ran::", "",
-              "    " + " ".join(command), "",
-              f"signoff sim ended with exit code {result.returncode}; its last line was: "
-              f"{(result.stdout.strip().splitlines() or ['(none)'])[-1]}", "",
-              ".. list-table::", "   :header-rows: 1", "", "   * - Row", "     - Limit", "     - Unit"]
+              f"{commit}{' with uncommitted changes' if dirty else ''}, which ran::", ""]
+    lines += ["    " + " ".join(command) for command in commands]
+    lines.append("")
+    for code, last in endings:
+        lines += [f"signoff sim ended with exit code {code}; its last line was: {last}", ""]
+    lines += [".. list-table::", "   :header-rows: 1", "", "   * - Row", "     - Limit", "     - Unit"]
     lines += [f"     - {place}" for place in places]
     for row, figures in table.items():
         bound, unit, low, high, stretch = bounds.get(row, ("", "", None, None, True))
@@ -91,7 +103,6 @@ def main():
                 lines.append("     - not run")
     lines.append("")
     Path(f"doc/{args.record}.rst").write_text("\n".join(lines))
-    print(result.stdout[-2000:])
     return 0
 
 
