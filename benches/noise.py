@@ -9,6 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from mixmeas import MeasureError
 from mixmeas.contrib import group_contributions
+from mixmeas.netlist import npn_by_base
 from mixmeas.noise import dsb_noise_factor, frozen_phase_average, lo_phase_levels
 from mixmeas.rawfile import read_raw
 
@@ -97,15 +98,15 @@ alter iqn dc = {current}
 noise v(if_p, if_n) vrfp lin 1 {fif} {fif} 1
 write frozen_{index}.raw
 """
-FROZEN_DEVICES = (".xcore.xq3_", ".xcore.xq4_", ".xcore.xq5_", ".xcore.xq6_", ".xlo.", "rlp", "rln")
+LO_PORT = (".xlo.", "rlp", "rln")
 
 # CONTRIBUTION GROUPS
 # Device paths are matched in order, and the first group that matches takes the device.
 CORE_GROUPS = [
     ("source", ("rsp", "rsn")),
     ("termination", (".xrf.",)),
-    ("pair", (".xcore.xq1_", ".xcore.xq2_")),
-    ("quad", (".xcore.xq3_", ".xcore.xq4_", ".xcore.xq5_", ".xcore.xq6_")),
+    ("pair", ()),
+    ("quad", ()),
     ("pair_tails", (".xtail.xm1", ".xtail.xm2")),
     ("quad_tails", (".xtail.xm3", ".xtail.xm4")),
     ("pair_loads", (".xtail.xr1", ".xtail.xr2")),
@@ -142,6 +143,16 @@ def main():
     top = Path.cwd() / "spice" / "mixer.sp"
     ties = Path.cwd() / "benches" / "reset_ties.sp"
     vdd = float(os.environ["SIGNOFF_VDD"])
+
+    # The core's devices are found by their bases, because an extracted core renumbers them.
+    bases = npn_by_base(Path(netlist).read_text(), "mixer_core")
+    core_devices = {role: tuple(f".xcore.{name}." for net in nets for name in bases.get(net, ()))
+                    for role, nets in (("pair", ("bp", "bn")), ("quad", ("lo_p", "lo_n")))}
+    for role, keys in core_devices.items():
+        if len(keys) < 4:
+            raise MeasureError(f"the mixer core has {len(keys)} {role} devices")
+    core_groups = [(name, core_devices.get(name, keys)) for name, keys in CORE_GROUPS]
+    frozen_devices = core_devices["quad"] + LO_PORT
     base = (f"* noise bench\n.include {header}\n.include {netlist}\n.include {top}\n.include {ties}\n"
             + CIRCUIT.replace("{vdd}", f"{vdd}").replace("{hold}", f"{HOLD:g}"))
     run_deck("core.sp", base + CORE_CONTROL.format(f3=3 * F_LO, f5=5 * F_LO) + ".end\n", folder)
@@ -161,7 +172,7 @@ def main():
     frozen_psd = []
     for index in range(PHASES):
         plot = read_raw(folder / f"frozen_{index}.raw")
-        parts = group_contributions(plot, [("switching", FROZEN_DEVICES)])
+        parts = group_contributions(plot, [("switching", frozen_devices)])
         if "switching" not in parts:
             raise MeasureError(f"frozen level {index} holds no quad or LO port contribution")
         frozen_psd.append(float(parts["switching"][0]))
@@ -178,8 +189,8 @@ def main():
     z_core = abs(core_z["v(xdut.op,xdut.on)"])
     if len(z_core) != len(freq):
         raise MeasureError("noise and impedance sweeps differ in length")
-    core_groups = group_contributions(core, CORE_GROUPS, skip=IF_DEVICES)
-    core_terms = {name: (freq, psd / z_core ** 2) for name, psd in core_groups.items()}
+    core_parts = group_contributions(core, core_groups, skip=IF_DEVICES)
+    core_terms = {name: (freq, psd / z_core ** 2) for name, psd in core_parts.items()}
 
     z_if = abs(if_z["v(if_p,if_n)"][0])
     if_groups = group_contributions(chain, IF_GROUPS, skip=CORE_DEVICES,

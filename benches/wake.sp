@@ -42,6 +42,7 @@ save v(pd) v(ready) v(rf_p) v(rf_n) v(if_p) v(if_n) v(xdut.half) v(xdut.xanalog.
 + v(xdut.xanalog.xbias.q2_emitter) v(xdut.xanalog.xbias.replica) v(xdut.xanalog.bias_loop)
 + v(xdut.xanalog.xcomp.collector_a) v(xdut.xanalog.xcomp.collector_b) v(xdut.xanalog.xcomp.emitter)
 + v(xdut.xanalog.xpost.ep) v(xdut.xanalog.xpost.f7) v(xdut.xanalog.xpost.f8) v(xdut.xanalog.y)
++ v(xdut.trim0) v(xdut.trim1) v(xdut.trim2) v(xdut.trim3) v(xdut.trim4)
 tran 50p 3.0u 0 50p
 let vth = v(vcc)[length(v(vcc)) - 1] / 2
 
@@ -71,5 +72,6 @@ wrdata wake.txt v(pd) v(ready) v(rf_p) v(rf_n) v(if_p) v(if_n)
 + v(xdut.xanalog.xbias.q2_emitter) v(xdut.xanalog.xbias.replica) v(xdut.xanalog.bias_loop)
 + v(xdut.xanalog.xcomp.collector_a) v(xdut.xanalog.xcomp.collector_b) v(xdut.xanalog.xcomp.emitter)
 + v(xdut.xanalog.xpost.ep) v(xdut.xanalog.xpost.f7) v(xdut.xanalog.xpost.f8) v(xdut.xanalog.y)
++ v(xdut.trim0) v(xdut.trim1) v(xdut.trim2) v(xdut.trim3) v(xdut.trim4)
 .endc
 .end

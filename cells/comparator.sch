@@ -729,3 +729,22 @@ C {lab_pin.sym} 1120 2200 0 0 {name=l254 lab=comp_en}
 C {lab_pin.sym} 1160 2230 0 1 {name=l255 lab=gnd}
 C {lab_pin.sym} 1160 2200 0 1 {name=l256 lab=gnd}
 T {inverter of comp_en} 1170 2240 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 1700 1100 0 0 {name=CKA
+model=cap_cmim
+spiceprefix=X
+m=1
+w=11.5u
+l=11.5u
+}
+C {lab_pin.sym} 1700 1070 0 0 {name=l257 lab=collector_a}
+C {lab_pin.sym} 1700 1130 0 0 {name=l258 lab=vcc}
+C {sg13g2_pr/cap_cmim.sym} 1900 1100 0 0 {name=CKB
+model=cap_cmim
+spiceprefix=X
+m=1
+w=11.5u
+l=11.5u
+}
+C {lab_pin.sym} 1900 1070 0 0 {name=l259 lab=collector_b}
+C {lab_pin.sym} 1900 1130 0 0 {name=l260 lab=vcc}
+T {200 fF each: the latch inputs' channel charge kicks the collectors 0.6 V above vcc when the strobe falls} 1680 1160 0 0 0.18 0.18 {}

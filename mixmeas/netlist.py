@@ -126,3 +126,20 @@ def vce_columns(devices):
         key = (f"v({collector})", None if emitter is None else f"v({emitter})")
         pairs.setdefault(key, name)
     return [(name, collector, emitter) for (collector, emitter), name in pairs.items()]
+
+
+def npn_by_base(text, cell):
+    """The npn instances of one subcircuit, lowercased and grouped by the net on their base."""
+    subcircuits, _ = parse_subcircuits(text)
+    if cell.lower() not in subcircuits:
+        raise MeasureError(f"no subcircuit {cell} in the netlist")
+    groups = {}
+    for line in subcircuits[cell.lower()][1]:
+        name, nets, model = _instance(line)
+        if model in NPN_MODELS:
+            if len(nets) < 3:
+                raise MeasureError(f"npn {name} has fewer than three nets")
+            groups.setdefault(nets[1], []).append(name)
+    if not groups:
+        raise MeasureError(f"subcircuit {cell} holds no npn")
+    return groups

@@ -2,7 +2,7 @@ import pytest
 
 from mixmeas import MeasureError
 from mixmeas.__main__ import main
-from mixmeas.netlist import npn_devices, vce_columns
+from mixmeas.netlist import npn_by_base, npn_devices, vce_columns
 
 CASE = "tests/cases/npn_hierarchy.sp"
 
@@ -68,3 +68,23 @@ def test_missing_include_fails(tmp_path):
     deck.write_text("title\n.include nothing.sp\nxdut a b cell\n")
     with pytest.raises(MeasureError, match="nothing.sp: no such deck"):
         npn_devices(deck, "xdut")
+
+
+def test_npn_grouped_by_base():
+    text = """.subckt core bp bn lo_p x gnd
+X7 c1 bp e1 gnd npn13g2 nx=1
+X8 c2 bn e2 gnd npn13G2 nx=1
+X9 c1 bp e1 gnd npn13g2 nx=1
+X10 x lo_p c1 gnd npn13g2 nx=1
+X11 c1 x cap_cmim w=4u l=4u
+.ends
+"""
+    groups = npn_by_base(text, "core")
+    assert groups == {"bp": ["x7", "x9"], "bn": ["x8"], "lo_p": ["x10"]}
+
+
+def test_npn_grouping_fails_without_the_cell_or_its_npn():
+    with pytest.raises(MeasureError, match="no subcircuit"):
+        npn_by_base(".subckt other a\nX1 a a a a npn13g2\n.ends\n", "core")
+    with pytest.raises(MeasureError, match="holds no npn"):
+        npn_by_base(".subckt core a b\nX1 a b cap_cmim w=1u l=1u\n.ends\n", "core")
