@@ -166,6 +166,11 @@ the row says that the mixer core was extracted.
        transfer to the quad bases from an .ac run), reads the quad's and LO port's noise at the IF at each, and
        adds the time average as share_quad_switching. At tt the term is 0.97 of the source noise, and the
        estimate rose from 12.9 to 13.07 dB (before the rsil quad loads).
+       Once the core was extracted its devices were renumbered, so the bench's name patterns no longer found
+       the pair and the quad. Their noise went to "other" and the frozen-phase term read zero (13.33 dB). The
+       bench now finds the core's npn by the nets on their bases in the netlist it simulates, and reads
+       13.54 dB at tt with share_quad_switching 1.02 (``signoff sim signoff/mixer.toml noise --corner tt``,
+       extracted core).
      - noise bench, share_quad_switching
    * - L7
      - The sign-off alone took 1795 s on 8 cores before extraction, faults and the model.
