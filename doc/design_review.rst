@@ -52,7 +52,8 @@ row gives the failing case, its severity, the fix and the bench or test of this 
        wake-up kept a stale code with ready high.
      - risks wake, offset, vce_powerdown
      - pd forces OFF asynchronously, and its fall is released through a two-flop synchroniser into WAKE.
-     - logic testbench: pd rising in every state, a second wake-up, rst_n in every state
+     - logic testbench and the logic bench around the model: pd rising in every state, a second wake-up, rst_n in
+       every state
    * - 7
      - A PTAT cell whose npn collectors are pulled to vcc in power-down puts 1.575 V across them.
      - risks vce_powerdown

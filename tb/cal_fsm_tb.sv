@@ -29,7 +29,6 @@ module cal_fsm_tb;
     logic       half, fast_settle, cal_en, comp_en, strobe, ready;
 
     int  failures       = 0;
-    int  reset_unknowns = 0;
     int  edges          = 0;
     real offset_mv      = 0.0;
 
@@ -77,14 +76,6 @@ module cal_fsm_tb;
         if (edge_count < RECONNECT_EDGE) return {5'b01110, 1'b0} | 6'((edge_count - SAR_EDGE) % 2 << 1);
         if (edge_count < HOLD_EDGE)      return 6'b000000;
         return 6'b000001;
-    endfunction
-
-    function automatic int unknown_outputs();
-        int count = 0;
-        for (int bit_index = 0; bit_index < 5; bit_index++) count += $isunknown(trim[bit_index]);
-        count += $isunknown(half) + $isunknown(fast_settle) + $isunknown(cal_en);
-        count += $isunknown(comp_en) + $isunknown(strobe) + $isunknown(ready);
-        return count;
     endfunction
 
     // CHECKS
@@ -137,8 +128,7 @@ module cal_fsm_tb;
     // pd clears the code as well as the state
     task automatic power_down();
         #10 pd = 1'b1;
-        #1 reset_unknowns += unknown_outputs();
-        if (trim !== 5'd16) fail("trim not 16 after pd");
+        #1 if (trim !== 5'd16) fail("trim not 16 after pd");
         check_controls(6'b000000, "after pd");
         repeat (3) @(posedge clk);
     endtask
@@ -164,8 +154,7 @@ module cal_fsm_tb;
         #(stop_edge % 2 ? 30 : 10);
         if (with_reset) rst_n = 1'b0;
         else            pd = 1'b1;
-        #1 reset_unknowns += unknown_outputs();
-        if (trim !== 5'd16) fail({where, ": trim not reset to 16"});
+        #1 if (trim !== 5'd16) fail({where, ": trim not reset to 16"});
         check_controls(6'b000000, {where, ", at once"});
 
         // Nothing moves while held in OFF, whether or not the clock is gated
@@ -195,12 +184,10 @@ module cal_fsm_tb;
         pd    = 1'b0;
         rst_n = 1'b1;
         #5 rst_n = 1'b0;
-        #1 reset_unknowns += unknown_outputs();
-        if (trim !== 5'd16) fail("trim not 16 in reset");
+        #1 if (trim !== 5'd16) fail("trim not 16 in reset");
         check_controls(6'b000000, "reset");
         repeat (3) @(posedge clk);
-        #2 reset_unknowns += unknown_outputs();
-        check_controls(6'b000000, "reset with clock");
+        #2 check_controls(6'b000000, "reset with clock");
 
         // Reset release with pd low starts the sequence
         offset_mv = 12.0;
@@ -224,8 +211,7 @@ module cal_fsm_tb;
 
         // rst_n released during power-down waits for pd
         rst_n = 1'b0;
-        #1 reset_unknowns += unknown_outputs();
-        if (trim !== 5'd16) fail("trim not 16 in reset during power-down");
+        #1 if (trim !== 5'd16) fail("trim not 16 in reset during power-down");
         #100 deassert(1'b1);
         repeat (5) @(posedge clk);
         #2 check_controls(6'b000000, "rst_n released in power-down");
@@ -253,7 +239,6 @@ module cal_fsm_tb;
 
     task automatic report();
         $display("failures = %0d", failures);
-        $display("reset_unknown_outputs = %0d", reset_unknowns);
         $finish;
     endtask
 

@@ -86,8 +86,8 @@ yet met or a part not yet built stands in signoff/pending with its reason.
 |---|---|
 | cells/ | leaf cells, xschem schematics |
 | spice/ | top level `mixer`, wire-load estimates, the logic's ngspice wrapper |
-| rtl/, tb/, synth/ | calibration state machine, its Icarus testbench, synthesis script |
-| benches/ | ngspice benches and the noise bench script |
+| rtl/, tb/, synth/ | calibration state machine, real-number model, Icarus testbenches and reset test, synthesis script |
+| benches/ | ngspice benches, the noise bench script and the logic bench script |
 | mixmeas/, tests/ | measurement code and its tests |
 | signoff/ | sign-off configuration, the specification's limits, the pending list |
 | doc/ | design review and design notes |
