@@ -29,6 +29,7 @@ build/netlist/%.spice: cells/%.sch
 include mk/logic.mk
 include mk/layout.mk
 include mk/records.mk
+include mk/plots.mk
 
 # WHOLE MACRO AT TYPICAL
 typical: build
