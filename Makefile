@@ -12,7 +12,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: build typical
 
-build: netlists logic build/layout/mixer_core.gds
+build: netlists logic flow build/layout/mixer_core.gds
 
 # SCHEMATICS
 # xschem comments out the top cell's .subckt lines; they are restored so that decks can include the file.
@@ -27,6 +27,7 @@ build/netlist/%.spice: cells/%.sch
 	rm -f $(@D)/$*.raw.spice
 
 include mk/logic.mk
+include mk/flow.mk
 include mk/layout.mk
 include mk/records.mk
 include mk/plots.mk

@@ -1,6 +1,6 @@
 powerdown: supply current and npn collector-emitter voltages asleep, clock running, logic at transistor level
 .include $ROOT/spice/mixer.sp
-.include $ROOT/build/logic/cal_logic_gates.spice
+.include $ROOT/build/flow/cal_fsm_routed.spice
 
 * Power-on with pd and rst_n tied high, so that the state asleep comes from a supply ramp and not from the
 * operating-point solver, which can leave latches balanced.
@@ -11,7 +11,7 @@ vrst srst 0 pwl(0 0 0.2u {vdd})
 rrst srst rst_n 50
 vclk sclk 0 pulse(0 {vdd} 0.31u 1n 1n 24n 50n)
 rclk sclk clk 50
-xdut vcc 0 rf_p rf_n lo_p lo_n if_p if_n pd clk rst_n ready mixer_gates
+xdut vcc 0 rf_p rf_n lo_p lo_n if_p if_n pd clk rst_n ready mixer_routed
 
 rsp rf_p 0 50
 rsn rf_n 0 50

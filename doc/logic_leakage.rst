@@ -17,5 +17,6 @@ Fix
 - The core's pd input falls 10 to 15 ns after pd (an RC of rppd and cap_cmim into a NAND2), so the core powers up
   in reset and is released once its supply is up.
 
-The d_cosim wrapper carries the same always-on cells. The header exists only in the gate-level netlist, because
-the d_cosim core has no supply pin. The powerdown bench runs the gate-level netlist at every corner at 85 C.
+The d_cosim wrapper carries the same always-on cells. The header exists only in the wrapper of the routed core,
+because the d_cosim core has no supply pin. The powerdown bench runs the routed core at transistor level at every
+corner at 85 C (note "Calibration logic through the OpenROAD flow").

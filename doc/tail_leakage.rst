@@ -16,5 +16,5 @@ footer and the tail form a stack and the tail's source rises to about 0.11 V, wh
 the same footer, so the mirror ratios are kept. The DAC and the comparator already open their tails with series
 switches.
 
-The powerdown bench (pd high, clk running, logic as synthesised standard cells) covers this at every corner at
+The powerdown bench (pd high, clk running, logic as routed standard cells) covers this at every corner at
 85 C.

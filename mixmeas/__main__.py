@@ -2,6 +2,7 @@ import argparse
 import sys
 
 from . import MeasureError
+from .flowreport import flow_figures
 from .gain import conversion_gain_db
 from .netlist import npn_devices, vce_columns
 from .iip3 import two_tone
@@ -105,10 +106,19 @@ def run_vce(args):
     print(f"worst device {device} at {time * 1e6:.4g} us")
 
 
+def run_flow(args):
+    figures = flow_figures(args.work)
+    for name in ("drc_violations", "antenna_nets", "unrouted_nets", "drv_violations"):
+        print(f"{name} = {figures[name]}")
+    print(f"violations = {figures['violations']}")
+    figure("slack_slow_ns", figures["slack_slow_ns"])
+    figure("slack_fast_ns", figures["slack_fast_ns"])
+
+
 # ARGUMENTS
 def parser():
     top = argparse.ArgumentParser(prog="python3 -m mixmeas",
-                                  description="Print bench figures from an ngspice wrdata table.")
+                                  description="Print bench figures from an ngspice wrdata table or a flow run.")
     commands = top.add_subparsers(dest="command", required=True)
 
     gain = commands.add_parser("gain", help="conversion gain and supply power")
@@ -158,6 +168,10 @@ def parser():
     vce.add_argument("--netlist", help="deck whose every npn under --top is checked")
     vce.add_argument("--top", default="xdut", help="top-level instance of the macro")
     vce.set_defaults(run=run_vce)
+
+    flow = commands.add_parser("flow", help="violations and corner slacks of an OpenROAD flow run")
+    flow.add_argument("work", help="the run's WORK_HOME")
+    flow.set_defaults(run=run_flow)
     return top
 
 

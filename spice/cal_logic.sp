@@ -1,7 +1,7 @@
 .subckt cal_logic vcc gnd clk pd rst_n comp trim0 trim1 trim2 trim3 trim4 half fast_settle cal_en comp_en strobe ready
 
 * POWER SWITCH CONTROL
-* The header pMOS on header_gate is added only in the gate-level netlist, because the d_cosim core has no supply.
+* The header pMOS on header_gate is only in the routed logic's wrapper, because the d_cosim core has no supply.
 Xpd_inv pd_b pd vcc gnd sg13g2_inv_1
 Xheader_drv header_gate pd_b vcc gnd sg13g2_inv_1
 

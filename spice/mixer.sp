@@ -2,6 +2,7 @@
 
 .include wire_loads.sp
 .include cal_logic.sp
+.include cal_logic_routed.sp
 
 * ANALOG PART
 * Every analog block with the calibration controls as ports. The logic sits in the parents below.
@@ -35,11 +36,11 @@ xlogic vcc gnd clk pd rst_n comp trim0 trim1 trim2 trim3 trim4 half fast_settle 
 + comp_en strobe ready cal_logic
 .ends
 
-* MACRO WITH GATE-LEVEL LOGIC
-* The synthesised logic at transistor level in place of d_cosim, so that its leakage is simulated.
-.subckt mixer_gates vcc gnd rf_p rf_n lo_p lo_n if_p if_n pd clk rst_n ready
+* MACRO WITH ROUTED LOGIC
+* The routed logic at transistor level in place of d_cosim, so that its leakage is simulated.
+.subckt mixer_routed vcc gnd rf_p rf_n lo_p lo_n if_p if_n pd clk rst_n ready
 xanalog vcc gnd rf_p rf_n lo_p lo_n if_p if_n pd
 + trim0 trim1 trim2 trim3 trim4 half fast_settle cal_en comp_en strobe comp mixer_analog
 xlogic vcc gnd clk pd rst_n comp trim0 trim1 trim2 trim3 trim4 half fast_settle cal_en
-+ comp_en strobe ready cal_logic_gates
++ comp_en strobe ready cal_logic_routed
 .ends

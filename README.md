@@ -75,7 +75,8 @@ make test     # what CI runs: builds, tests the measurement code and the logic, 
 `.ci/run` installs the Python packages of requirements.txt in a virtual environment under build/ and calls `make test`.
 
 The project needs ngspice 45 with XSPICE and the Icarus Verilog code model (d_cosim), Icarus Verilog, xschem, Yosys,
-Python 3 with numpy and pytest, the IHP SG13G2 kit under `PDK_ROOT` (default /opt/pdk), and `signoff`, the sign-off
+Python 3 with numpy and pytest, the IHP SG13G2 kit under `PDK_ROOT` (default /opt/pdk), the OpenROAD flow scripts
+under `FLOW_HOME` (default /opt/orfs/flow) with OpenROAD and KLayout, and `signoff`, the sign-off
 command of this machine. `signoff run signoff/mixer.toml` runs every bench at the typical, slow and fast corners and
 holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. A row not
 yet met or a part not yet built stands in signoff/pending with its reason.
@@ -85,9 +86,10 @@ yet met or a part not yet built stands in signoff/pending with its reason.
 | Folder | Contents |
 |---|---|
 | cells/ | leaf cells, xschem schematics |
-| spice/ | top level `mixer`, wire-load estimates, the logic's ngspice wrapper |
-| rtl/, tb/, synth/ | calibration state machine, real-number model, Icarus testbenches and reset test, synthesis script |
-| benches/ | ngspice benches, the noise bench script and the logic bench script |
+| spice/ | top level `mixer`, wire-load estimates, the logic's d_cosim and routed wrappers |
+| rtl/, tb/ | calibration state machine, real-number model, Icarus testbenches and reset test |
+| flow/ | OpenROAD flow configuration, constraints and run script of the logic |
+| benches/ | ngspice benches, the noise, stability and logic bench scripts |
 | mixmeas/, tests/ | measurement code and its tests |
 | signoff/ | sign-off configuration, the specification's limits, the pending list |
 | doc/ | design review and design notes |
