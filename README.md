@@ -30,52 +30,28 @@ wake-up. It runs from 1.425 to 1.575 V over -20 to 85 C, with a 905 MHz LO and a
 
 ## Results
 
-The mixer core is now drawn (layout/mixer_core.tcl) and every bench of signoff/mixer.toml simulates it extracted; signoff/mixer_core.toml signs the core off on its own (drc, lvs, pex and its core_gm row). The table below has not yet been rerun on that circuit. Every figure below comes from the schematic (before the core was drawn), from the `signoff run` of `.ci/run` on a clean
-clone on 2026-12-23 at commit 92ce46d. Offset rows give the range over the 30 mismatch samples at tt, and pd_current is taken at 85 C at each corner. The noise figure
-is an estimate from .noise, as the noise bench explains. The verdict of that run was SIGNOFF OPEN: every transistor row
-was met, and the rows of parts not built yet (model, logic bench, flow) stand in signoff/pending.
+The table comes from the `signoff run` of `.ci/run` named below it, on a clean clone with an empty HOME. The mixer
+core is its extracted layout (capacitance only) in every bench, and every other block is its schematic. Offset rows
+give the range over the 30 mismatch samples at tt, and pd_current is read at 85 C at each corner. The noise figure
+is an estimate from .noise, as the noise bench explains. doc/datasheet.md has the same table with the macro's
+description, its curves and the records made outside CI.
 
-| Row | Limit | tt | slow | fast | Unit | Source |
-|---|---|---|---|---|---|---|
-| gain | ≥ 6 | 8.93 | 10.6 | 6.9 | dB | schematic |
-| iip3 | ≥ -2 | -0.284 | -1.84 | 1.69 | dBm | schematic |
-| nf_dsb | ≤ 14 | 12.9 |  |  | dB | schematic |
-| nf_dsb_stretch | ≤ 11 (stretch) | 12.9 |  |  | dB | schematic |
-| quad_noise_3lo | reported (stretch) | 1.37 |  |  | nV/rtHz | schematic |
-| quad_noise_5lo | reported (stretch) | 1.11 |  |  | nV/rtHz | schematic |
-| rf_port_passive | ≥ 0 | 23.1 | 25.1 | 21.1 | ohm | schematic |
-| hp_corner | ≤ 2 | 0.162 | 0.146 | 0.178 | MHz | schematic |
-| offset | ≤ 10 | 0.215 to 6.76 |  |  | mV | schematic |
-| offset_precal | reported (stretch) | 0.766 to 16.4 |  |  | mV | schematic |
-| wake | ≤ 3 | 2.15 | 2.15 | 2.09 | us | schematic |
-| function_typ | ≥ 6 | 8.81 |  |  | dB | schematic |
-| function | ≥ 6 | 8.81 | 10.5 | 6.74 | dB | schematic |
-| power | ≤ 14 | 12.3 |  |  | mW | schematic |
-| pd_current | ≤ 1 | 0.119 | 0.0178 | 0.529 | uA | schematic |
-| vce_powerdown | ≤ 1.5 | 0.437 | 0.434 | 0.43 | V | schematic |
-| vce_wake | ≤ 1.5 | 1.37 | 1.4 | 1.38 | V | schematic |
-| stability | ≥ 45 | 57.7 | 54 | 61 | deg | schematic |
-| startup | ≤ 1 | 0.314 | 0.193 | 0.176 | us | schematic |
-
-Further figures of the same run: the wake bench gives a post-amplifier base differential error of 0.02 mV when the
-search starts at every corner, and a base common-mode error of 17 to 168 mV that is not yet understood (it is listed in
-signoff/pending). The post-amplifier's closed-loop gain is -1.8 to -2.2 dB over the corners (if_chain bench), and the
-powerdown bench reads 32.8 uA at slow, -20 C, outside the specification's 85 C condition, also listed as open.
-
+<!-- results table: begin -->
+<!-- results table: end -->
 
 ## Use
 
 Two commands do all the set-up on a machine with the tools below:
 
 ```
-make          # builds the netlists and the logic, then runs the whole macro at typical (wake bench)
+make          # builds the netlists, the logic through its flow and the core's layout, then runs the whole macro at typical (wake bench)
 make test     # what CI runs: builds, tests the measurement code and the logic, runs signoff, prints signoff/pending
 ```
 
 `.ci/run` installs the Python packages of requirements.txt in a virtual environment under build/ and calls `make test`.
 
 The project needs ngspice 45 with XSPICE and the Icarus Verilog code model (d_cosim), Icarus Verilog, xschem, Yosys,
-Python 3 with numpy and pytest, the IHP SG13G2 kit under `PDK_ROOT` (default /opt/pdk), the OpenROAD flow scripts
+Python 3 with numpy, matplotlib and pytest, the IHP SG13G2 kit under `PDK_ROOT` (default /opt/pdk), the OpenROAD flow scripts
 under `FLOW_HOME` (default /opt/orfs/flow) with OpenROAD and KLayout, and `signoff`, the sign-off
 command of this machine. `signoff run signoff/mixer.toml` runs every bench at the typical, slow and fast corners and
 holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. A row not
