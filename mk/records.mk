@@ -25,3 +25,49 @@ extracted-vs-schematic: build
 	  --text "The signal-path benches at each corner, once with the mixer core's schematic and once with its \
 	extracted netlist (capacitance only); every other block is its schematic in both runs." \
 	  -- gain iip3 noise rf_port --corner tt,slow,fast --samples 0 -j $(RECORD_CORES)
+
+# MODEL RECORDS
+# Each record runs the model with the parameters of one model bench run at tt on the extracted core. The bench is
+# run again only when its parameter file is missing, or by make model-parameters.
+MODEL_RECORDS := build/records/model
+MODEL_PARAMETERS := $(MODEL_RECORDS)/bench/spec/model/tt/model.plusargs
+MODEL_RECORD = $(PYTHON) scripts/model_records.py $(1) --parameters $(MODEL_PARAMETERS) --out $(MODEL_RECORDS)
+
+.PHONY: model-parameters model-records model-band model-linearity model-calibration model-wake model-plots
+
+model-parameters: build
+	rm -f $(MODEL_PARAMETERS)
+	$(MAKE) $(MODEL_PARAMETERS)
+
+$(MODEL_PARAMETERS):
+	signoff sim signoff/mixer.toml model --corner tt --out $(MODEL_RECORDS)/bench
+
+model-records: model-parameters
+	$(MAKE) -k model-band model-linearity model-calibration model-wake model-plots
+
+model-band: $(MODEL_PARAMETERS)
+	$(call MODEL_RECORD,band)
+
+model-linearity: $(MODEL_PARAMETERS)
+	$(call MODEL_RECORD,linearity)
+
+model-calibration: $(MODEL_PARAMETERS)
+	$(call MODEL_RECORD,calibration)
+
+model-wake: $(MODEL_PARAMETERS)
+	$(call MODEL_RECORD,wake)
+
+$(MODEL_RECORDS)/band.csv: $(MODEL_PARAMETERS)
+	$(call MODEL_RECORD,band)
+
+$(MODEL_RECORDS)/linearity.csv: $(MODEL_PARAMETERS)
+	$(call MODEL_RECORD,linearity)
+
+# PLOTS
+model-plots: doc/model_gain_band.png doc/model_two_tone.png
+
+doc/model_gain_band.png: $(MODEL_RECORDS)/band.csv scripts/model_plots.py
+	$(PYTHON) scripts/model_plots.py band $< $@
+
+doc/model_two_tone.png: $(MODEL_RECORDS)/linearity.csv scripts/model_plots.py
+	$(PYTHON) scripts/model_plots.py two_tone $< $@

@@ -1,0 +1,236 @@
+// Real-number model of the mixer macro around the calibration sequencer.
+
+`timescale 1ns / 1ps
+
+module mixer_model #(
+    parameter int WAKE_CLOCKS      = 8,   // passed to cal_fsm
+    parameter int SETTLE_CLOCKS    = 16,
+    parameter int RECONNECT_CLOCKS = 4
+) (
+    input  logic       pd,       // high = asleep
+    input  logic       clk,      // 20 MHz from the system
+    input  logic       rst_n,    // asynchronous reset of the logic, low = reset
+    input  real        rf,       // differential RF voltage at the pins, V
+    input  real        lo,       // differential LO voltage at the pins, V
+    output real        if_out,   // differential IF voltage at the pins, V
+    output logic       ready,
+    output logic [4:0] trim      // trim code, for observation
+);
+
+    localparam real PI = 3.14159265358979;
+    localparam logic [4:0] MID_CODE = 5'd16;
+
+    // ANALOG PARAMETERS
+    // Typical values come from the model bench at tt on the extracted core (signoff sim signoff/mixer.toml model
+    // --corner tt), rounded to four digits.
+    // Each one can be set at time 0 by a plusarg of the same name, for example +gm_s=7.1e-3.
+    real gm_s                    = 6.911e-3;       // pair, RF pins to quad collectors with the quad held, A/V
+    real quad_conversion         = 0.6525;         // IF current per RF current through the switching quad
+    real if_resistance_ohm       = 806.6;          // IF pole, low-frequency transimpedance at the quad collectors
+    real if_pole_hz              = 41.66e6;
+    real post_amp_gain           = 0.7909;         // quad collectors to IF pins, at the IF
+    real post_amp_corner_hz      = 0.1611e6;       // high-pass corner, loop closed
+    real post_amp_hold_corner_hz = 5.386e6;        // high-pass corner with fast_settle
+    real iip3_dbm                = -1.18;          // at the pins, 100 ohm differential source
+    real noise_density_v         = 2.918e-9;       // added DSB noise, input-referred, V/rtHz
+    real offset_v                = -2.748e-3;      // IF offset at the mid code, half-LSB cell off
+    real comparator_offset_v     = 0.0;            // comparator input at which its decision flips
+    real dac_step0_v             = -5.279e-3;      // IF change as each trim bit turns on
+    real dac_step1_v             = -10.47e-3;
+    real dac_step2_v             = -20.98e-3;
+    real dac_step3_v             = -42.05e-3;
+    real dac_step4_v             = -84.28e-3;
+    real dac_half_v              = 2.638e-3;       // IF change as the half-LSB cell turns on
+    real bias_tau_s              = 67.7e-9;        // bias start-up, first order
+    real wake_delay_s            = 12e-9;          // RC that holds the logic asleep after pd falls
+    real comparator_delay_s      = 1e-9;           // strobe to decision
+    real step_s                  = 10e-12;         // time step of the analog part
+    int  noise_seed              = 1;
+
+    initial begin
+        if ($value$plusargs("gm_s=%g", gm_s)) ;
+        if ($value$plusargs("quad_conversion=%g", quad_conversion)) ;
+        if ($value$plusargs("if_resistance_ohm=%g", if_resistance_ohm)) ;
+        if ($value$plusargs("if_pole_hz=%g", if_pole_hz)) ;
+        if ($value$plusargs("post_amp_gain=%g", post_amp_gain)) ;
+        if ($value$plusargs("post_amp_corner_hz=%g", post_amp_corner_hz)) ;
+        if ($value$plusargs("post_amp_hold_corner_hz=%g", post_amp_hold_corner_hz)) ;
+        if ($value$plusargs("iip3_dbm=%g", iip3_dbm)) ;
+        if ($value$plusargs("noise_density_v=%g", noise_density_v)) ;
+        if ($value$plusargs("offset_v=%g", offset_v)) ;
+        if ($value$plusargs("comparator_offset_v=%g", comparator_offset_v)) ;
+        if ($value$plusargs("dac_step0_v=%g", dac_step0_v)) ;
+        if ($value$plusargs("dac_step1_v=%g", dac_step1_v)) ;
+        if ($value$plusargs("dac_step2_v=%g", dac_step2_v)) ;
+        if ($value$plusargs("dac_step3_v=%g", dac_step3_v)) ;
+        if ($value$plusargs("dac_step4_v=%g", dac_step4_v)) ;
+        if ($value$plusargs("dac_half_v=%g", dac_half_v)) ;
+        if ($value$plusargs("bias_tau_s=%g", bias_tau_s)) ;
+        if ($value$plusargs("wake_delay_s=%g", wake_delay_s)) ;
+        if ($value$plusargs("comparator_delay_s=%g", comparator_delay_s)) ;
+        if ($value$plusargs("step_s=%g", step_s)) ;
+        if ($value$plusargs("noise_seed=%d", noise_seed)) ;
+    end
+
+    // LOGIC
+    // The clock enters through a NAND with pd low, and the sequencer sees pd through the wake RC, so it stays
+    // cleared for a few nanoseconds after the analog part starts.
+    logic clk_n, pd_in;
+    logic comp = 1'b0;
+    logic [4:0] code;
+    logic half, fast_settle, cal_en, comp_en, strobe, sequencer_ready;
+
+    logic powered = 1'b0;
+    logic sequencer_rst_n;
+
+    assign clk_n           = ~(clk & ~pd);
+    assign sequencer_rst_n = !powered || rst_n;
+
+    // Power-on: pd_in is pulsed high once at time zero, so the sequencer starts cleared whatever the order in
+    // which a testbench sets pd and rst_n.
+    initial begin
+        pd_in = 1'b0;
+        #0.001 pd_in = 1'b1;
+        #0.001 powered = 1'b1;
+        pd_in = pd;
+    end
+
+    always @(pd)
+        if (powered) begin
+            if (pd) pd_in = 1'b1;
+            else begin
+                #(wake_delay_s * 1e9);
+                if (!pd) pd_in = 1'b0;
+            end
+        end
+
+    cal_fsm #(
+        .WAKE_CLOCKS      (WAKE_CLOCKS),
+        .SETTLE_CLOCKS    (SETTLE_CLOCKS),
+        .RECONNECT_CLOCKS (RECONNECT_CLOCKS)
+    ) sequencer (
+        .clk_n       (clk_n),
+        .pd          (pd_in),
+        .rst_n       (sequencer_rst_n),
+        .comp        (comp),
+        .trim        (code),
+        .half        (half),
+        .fast_settle (fast_settle),
+        .cal_en      (cal_en),
+        .comp_en     (comp_en),
+        .strobe      (strobe),
+        .ready       (sequencer_ready)
+    );
+
+    // output isolation of the logic while pd_in is high
+    logic [4:0] dac_code;
+    logic       dac_half, hold_bases;
+
+    assign dac_code   = pd_in ? 5'd0 : code;
+    assign dac_half   = !pd_in && half;
+    assign hold_bases = pd || (!pd_in && fast_settle);
+    assign ready      = !pd_in && sequencer_ready;
+    assign trim       = code;
+
+    // COMPARATOR
+    // It decides on the rising strobe and holds until the next one, and comp_en low clears it.
+    always @(posedge strobe)
+        if (comp_en) comp <= #(comparator_delay_s * 1e9) (if_out > comparator_offset_v);
+
+    always @(negedge comp_en) comp <= 1'b0;
+
+    // TRANSFER FUNCTIONS
+    // Cubic with its intercept at a pin amplitude of ip3_v, flat past its peak at ip3_v / 2.
+    function automatic real compressed(input real v, input real ip3_v);
+        real peak;
+        peak = ip3_v / 2.0;
+        if (v > peak) v = peak;
+        if (v < -peak) v = -peak;
+        return v - 4.0 / (3.0 * ip3_v * ip3_v) * v * v * v;
+    endfunction
+
+    function automatic real sign(input real v);
+        return (v > 0.0) ? 1.0 : ((v < 0.0) ? -1.0 : 0.0);
+    endfunction
+
+    // Hard switching averaged over the step, with the LO crossing placed between samples by linear interpolation.
+    // A sign taken at the samples alone would alias LO harmonics near the step rate onto the IF.
+    function automatic real switching(input real v, input real v_before);
+        real after;
+        if (sign(v) == sign(v_before) || v == v_before) return sign(v);
+        after = v / (v - v_before);
+        return sign(v) * after + sign(v_before) * (1.0 - after);
+    endfunction
+
+    function automatic real dac_v(input logic [4:0] bits, input logic half_on);
+        return bits[0] * dac_step0_v + bits[1] * dac_step1_v + bits[2] * dac_step2_v
+             + bits[3] * dac_step3_v + bits[4] * dac_step4_v + half_on * dac_half_v;
+    endfunction
+
+    // ANALOG STATE
+    real bias        = 0.0;                        // bias current, share of its final value
+    real if_pole     = 0.0;                        // voltage across the quad loads, V
+    real base_level  = 0.0;                        // slow part of the post-amplifier input, V
+    real core_rf     = 0.0;                        // pair output current, A
+    real quad_if     = 0.0;                        // quad output current, A
+    real noise_if    = 0.0;                        // added noise at the quad output, A
+    real post_signal = 0.0;                        // post-amplifier signal at the IF pins, V
+    real offset_if   = 0.0;                        // IF offset with the trim code, V
+    real lo_before   = 0.0;                        // LO at the step before, V
+
+    initial if_out = 0.0;
+
+    // ANALOG PART
+    // Every step_s the RF is taken through the pair, the quad, the IF pole and the post-amplifier, whose
+    // high-pass state is pinned to its input while fast_settle holds the bases.
+    initial begin
+        real ip3_v, pole_share, bias_share, base_share, noise_sigma, hold_share, corner_share;
+
+        #0;
+        forever begin
+            ip3_v        = $sqrt(2.0 * 100.0 * 1e-3 * 10.0 ** (iip3_dbm / 10.0));
+            pole_share   = 1.0 - $exp(-2.0 * PI * if_pole_hz * step_s);
+            bias_share   = 1.0 - $exp(-step_s / bias_tau_s);
+            corner_share = 1.0 - $exp(-2.0 * PI * post_amp_corner_hz * step_s);
+            hold_share   = 1.0 - $exp(-2.0 * PI * post_amp_hold_corner_hz * step_s);
+            base_share   = hold_bases ? hold_share : corner_share;
+            noise_sigma  = noise_density_v * $sqrt(1.0 / (2.0 * step_s));
+
+            if (pd) begin
+                bias        = 0.0;
+                if_pole     = 0.0;
+                base_level  = 0.0;
+                core_rf     = 0.0;
+                quad_if     = 0.0;
+                post_signal = 0.0;
+                offset_if   = 0.0;
+                if_out      = 0.0;
+                lo_before   = lo;
+            end else begin
+                // bias start-up
+                bias = bias + (1.0 - bias) * bias_share;
+
+                // pair and quad
+                // Noise is added after the quad as both sidebands of a white input density, so the harmonics of
+                // the LO fold none of it.
+                core_rf  = bias * gm_s * compressed(rf, ip3_v);
+                noise_if = bias * gm_s * quad_conversion * $sqrt(2.0) * noise_sigma
+                         * $dist_normal(noise_seed, 0, 1000000) / 1.0e6;
+                quad_if  = quad_conversion * PI / 2.0 * switching(lo, lo_before) * core_rf + noise_if;
+
+                // IF pole and post-amplifier
+                if_pole     = if_pole + (if_resistance_ohm * quad_if - if_pole) * pole_share;
+                base_level  = base_level + (if_pole - base_level) * base_share;
+                post_signal = post_amp_gain * (if_pole - base_level);
+
+                // offset and trim
+                offset_if = bias * (offset_v + dac_v(dac_code, dac_half) - dac_v(MID_CODE, 1'b0));
+                if_out    = post_signal + offset_if;
+                lo_before = lo;
+            end
+
+            #(step_s * 1e9);
+        end
+    end
+
+endmodule

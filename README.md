@@ -48,6 +48,10 @@ make          # builds the netlists, the logic through its flow and the core's l
 make test     # what CI runs: builds, tests the measurement code and the logic, runs signoff, prints signoff/pending
 ```
 
+Records too long for CI run on the real-number model (design note "Real-number model"): `make model-records` runs
+the model bench at tt, then the gain over the band, linearity, calibration over 1000 draws and wake-up records, and
+their plots.
+
 `.ci/run` installs the Python packages of requirements.txt in a virtual environment under build/ and calls `make test`.
 
 The project needs ngspice 45 with XSPICE and the Icarus Verilog code model (d_cosim), Icarus Verilog, xschem, Yosys,
@@ -65,7 +69,7 @@ yet met or a part not yet built stands in signoff/pending with its reason.
 | spice/ | top level `mixer`, wire-load estimates, the logic's d_cosim and routed wrappers |
 | rtl/, tb/ | calibration state machine, real-number model, Icarus testbenches and reset test |
 | flow/ | OpenROAD flow configuration, constraints and run script of the logic |
-| benches/ | ngspice benches, the noise, stability and logic bench scripts |
+| benches/ | ngspice benches, the noise, stability, model and logic bench scripts |
 | mixmeas/, tests/ | measurement code and its tests |
 | signoff/ | sign-off configuration, the specification's limits, the pending list |
 | doc/ | design review and design notes |
