@@ -90,6 +90,24 @@ module mixer_model_tb;
         return code;
     endfunction
 
+    // Bound on the residual at a code: half an LSB, or what the half-LSB cell leaves of a wider step next to the
+    // code, because the DAC's binary weights come from the transistors and are not exact
+    function automatic real residual_bound_v(input logic [4:0] code);
+        real bound = half_lsb_v();
+        real gap;
+        if (code < 5'd31) begin
+            gap = expected_if(code, 1'b0) - expected_if(code + 5'd1, 1'b0);
+            gap = gap < 0.0 ? -gap : gap;
+            if (gap - half_lsb_v() > bound) bound = gap - half_lsb_v();
+        end
+        if (code > 5'd0) begin
+            gap = expected_if(code - 5'd1, 1'b0) - expected_if(code, 1'b0);
+            gap = gap < 0.0 ? -gap : gap;
+            if (gap - half_lsb_v() > bound) bound = gap - half_lsb_v();
+        end
+        return bound;
+    endfunction
+
     // Offsets that some code brings within half an LSB of the comparator's offset
     function automatic bit in_range();
         return dut.comparator_offset_v >= expected_if(5'd31, 1'b0) - half_lsb_v()
@@ -160,8 +178,10 @@ module mixer_model_tb;
         logic [4:0] code = expected_code();
         if (trim !== code) fail($sformatf("%s: code %0d, expected %0d", where, trim, code));
         else if (!$isunknown(trim)) codes_reached[trim] = 1'b1;
-        if (in_range() && (if_out != if_out || distance(if_out, dut.comparator_offset_v) > half_lsb_v() + if_tolerance_v))
-            fail($sformatf("%s: residual %0.4f mV, beyond half an LSB of the comparator offset", where, if_out * 1e3));
+        if (in_range() && (if_out != if_out
+                           || distance(if_out, dut.comparator_offset_v) > residual_bound_v(trim) + if_tolerance_v))
+            fail($sformatf("%s: residual %0.4f mV, beyond %0.4f mV of the comparator offset", where, if_out * 1e3,
+                           residual_bound_v(trim) * 1e3));
         if (ready_rises != 1) fail($sformatf("%s: ready rose %0d times", where, ready_rises));
         if (ready_edge != HOLD_EDGE) fail($sformatf("%s: ready at clock %0d, expected %0d", where, ready_edge, HOLD_EDGE));
         if (strobes != BITS) fail($sformatf("%s: %0d strobes, expected %0d", where, strobes, BITS));
