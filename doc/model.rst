@@ -99,26 +99,26 @@ model_gain. Each row below compares the model with the extracted core netlist th
      - gain_error_db
      - Command
    * - tt
-     - 8.908
+     - 8.916
      - 8.885
-     - 0.023
-     - ``signoff sim signoff/mixer.toml model --corner tt --out /tmp/model/runs/tt``
+     - 0.031
+     - ``signoff sim signoff/mixer.toml model --corner tt --out /tmp/model/runs/tt2``
    * - slow
-     - 9.844
+     - 9.852
      - 9.572
-     - 0.272
-     - ``signoff sim signoff/mixer.toml model --corner slow --out /tmp/model/runs/slow``
+     - 0.280
+     - ``signoff sim signoff/mixer.toml model --corner slow --out /tmp/model/runs/slow2``
    * - fast
-     - 7.572
+     - 7.581
      - 7.790
-     - 0.218
-     - ``signoff sim signoff/mixer.toml model --corner fast --out /tmp/model/runs/fast``
+     - 0.209
+     - ``signoff sim signoff/mixer.toml model --corner fast --out /tmp/model/runs/fast2``
 
 The error moves with quad_conversion, which reads 0.671 at slow and 0.633 at fast. The DC drive at the quad emitters
 sees no shunt capacitance at X/Y, while the RF current divides with C_X differently through each switching
 transition, so the split of the conversion into a held-quad transconductance and a switched DC does not hold
 exactly. The bench takes 7 to 8 minutes at each corner on two processes (the gain deck beside the block runs), and
-11 to 12 minutes of CPU time.
+11 to 13 minutes of CPU time.
 
 The bench also prints trim_range_mv (half the sum of the five steps), which the project row trim_range holds to at
 least 60 mV. That covers the offset before calibration, about 15 mV sigma, to 4 sigma. The runs above give 81.5,
