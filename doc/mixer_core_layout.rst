@@ -243,3 +243,39 @@ Not done
 - The core_gm bench leaves out the post-amplifier at op/on. The figure is a Norton current, so the load moves it
   little.
 - Density and antenna rules were not run.
+
+Extracted against schematic
+---------------------------
+
+``make extracted-vs-schematic`` ran the gain, iip3, noise and rf_port benches at tt, slow and fast, once with the
+core's schematic and once with its extraction, every other block being its schematic in both (the record
+extracted-vs-schematic in doc/, commit 2c3333c). The extraction moves the figures as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - gain (dB)
+     - 8.89 to 8.88
+     - 9.62 to 9.57
+     - 7.76 to 7.79
+   * - IIP3 (dBm)
+     - -0.26 to -0.49
+     - -1.68 to -1.86
+     - 1.51 to 1.19
+   * - DSB noise figure (dB)
+     - 13.58 to 13.53
+     - 13.05 to 13.07
+     - 14.38 to 14.28
+   * - least real part at the RF port (ohm)
+     - 23.7 to 22.3
+     - 25.7 to 24.1
+     - 21.6 to 20.4
+
+The gain moves by 0.05 dB at most, so the 7.5 dB kept on the schematic for the wiring was not needed. The IIP3
+loses 0.18 to 0.31 dB, because the wiring capacitance at X/Y adds to C_X, where the distortion arises (design note
+"Gain window"). The noise figure is a specification row at tt only. The input stays passive with about 20 ohm to
+spare.

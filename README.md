@@ -50,7 +50,10 @@ make test     # what CI runs: builds, tests the measurement code and the logic, 
 
 Records too long for CI run on the real-number model (design note "Real-number model"): `make model-records` runs
 the model bench at tt, then the gain over the band, linearity, calibration over 1000 draws and wake-up records, and
-their plots.
+their plots. `make crossings`, `make offset-100` and `make extracted-vs-schematic` run transistor benches outside
+CI at the crossings of the operating ranges, over 100 mismatch samples and with the core's schematic against its
+extraction. `make plots` draws the datasheet's wake-up and noise plots from the last sign-off run. Each record
+writes its page in doc/ with the date, the commit and the command that made it.
 
 `.ci/run` installs the Python packages of requirements.txt in a virtual environment under build/ and calls `make test`.
 

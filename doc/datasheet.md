@@ -90,18 +90,40 @@ The noise contributions at tt, from the noise bench of the same run (estimate fr
 
 ![Noise contributions at tt](noise_tt.png)
 
+The gain over the band and the two-tone output against input level, from the real-number model with the
+parameters of the model bench at tt (records model-band and model-linearity).
+
+![Model gain over the band](model_gain_band.png)
+
+![Model two-tone output](model_two_tone.png)
+
 The drawn core (layout/mixer_core.tcl), with the pair and the quad common-centroid.
 
 ![Mixer core layout](mixer_core_layout.png)
 
 ## Records outside CI
 
-| Record | What it holds |
-|---|---|
-| crossings.rst | each block's shortest bench at the crossings of the operating ranges |
-| offset-100.rst | the offset bench with 100 mismatch samples |
-| extracted-vs-schematic.rst | gain, IIP3, noise figure and RF port at each corner, core schematic against extracted |
+Each record is a make target and its page in doc/ names the date, the commit and the command that made it.
+
+| Record | Page | Result |
+|---|---|---|
+| make crossings | crossings.rst | each block's shortest bench at slow with 1.575 V, fast with 1.425 V and the two passives-against-transistors crossings; every row met except IIP3 on the extracted core at ff transistors with wcs passives, -20 C, 1.575 V (-2.05 dBm, -1.82 dBm on the schematic) |
+| make offset-100 | offset-100.rst | offset after calibration 0.12 to 4.70 mV over 100 mismatch samples at tt (schematic, core extracted) |
+| make extracted-vs-schematic | extracted-vs-schematic.rst | gain within 0.05 dB, IIP3 0.18 to 0.31 dB lower, noise figure within 0.1 dB, RF port 1.3 to 1.6 ohm lower with the core extracted |
+| make model-band | model-band.rst | model gain 8.01 to 9.19 dB from 902 to 928 MHz |
+| make model-linearity | model-linearity.rst | model IIP3 -1.55 to -1.33 dBm over tone level, P1dB near -10 dBm |
+| make model-calibration | model-calibration.rst | 1000 draws of the DAC and comparator, worst offset after calibration 4.73 mV |
+| make model-wake | model-wake.rst | model wake-up 2.12 to 2.16 us over the clock phase of pd |
+
+The crossing of ff transistors with wcs passives at -20 C also read vce_wake 1.59 V before the comparator's
+collectors were decoupled (design note "Comparator kickback at wake-up"); it now reads 1.40 V.
 
 ## Not yet met
 
-signoff/pending lists every figure not yet met, with its reason and best figure. CI prints it.
+signoff/pending lists every figure not yet met, with its reason and best figure, and CI prints it:
+
+- The margin aims kept on the schematic for the wiring (7.5 dB of gain at the gain crossing, -1 dBm of IIP3 at
+  slow and at the IIP3 crossing) are missed after three recorded attempts (design note "Gain window"). The
+  specification's limits are met there.
+- IIP3 on the extracted core at the IIP3 crossing is 0.05 dB under -2 dBm. The specification's IIP3 row is on
+  the schematic, which meets it there.
