@@ -177,5 +177,7 @@ the row says that the mixer core was extracted.
      - The sign-off alone took 1795 s on 8 cores before extraction, faults and the model.
      - risks CI time
      - The offset bench runs 7.5 us instead of 12.6 us (about 2 min a sample), the wake bench 3.0 us with only the
-       nodes its measures need, and .ci/run prints its own time.
+       nodes its measures need, and .ci/run prints its own time. With the model, the logic's bench and flow and
+       their faults, the whole run took 3058 s, so the 30 minutes are missed (design note "CI time", listed in
+       signoff/pending).
      - time printed by .ci/run

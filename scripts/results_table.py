@@ -10,7 +10,8 @@ from pathlib import Path
 BEGIN = "<!-- results table: begin -->"
 END = "<!-- results table: end -->"
 CORNERS = ("tt", "slow", "fast")
-SOURCES = {"model": "model against the extracted core", "logic": "RTL in Icarus", "flow": "routed logic"}
+SOURCES = {"model.gain_error_db": "model against the extracted core", "model": "block runs of the model bench",
+           "logic": "RTL in Icarus", "flow": "routed logic"}
 
 
 def bounds(paths):
@@ -27,7 +28,7 @@ def bounds(paths):
                 text += " (stretch)"
             elif row.get("stretch"):
                 text = "reported"
-            rows[row["name"]] = (text, row.get("unit", ""), row["figure"].split(".")[0])
+            rows[row["name"]] = (text, row.get("unit", ""), row["figure"])
     return rows
 
 
@@ -60,11 +61,11 @@ def cell(values):
 
 def render(values, rows):
     lines = ["| Row | Limit | tt | slow | fast | Unit | Source |", "|---|---|---|---|---|---|---|"]
-    for name, (limit, unit, bench) in rows.items():
+    for name, (limit, unit, figure) in rows.items():
         if name not in values:
             lines.append(f"| {name} | {limit} | not run |  |  | {unit} |  |")
             continue
-        source = SOURCES.get(bench, "extracted core, other blocks schematic")
+        source = SOURCES.get(figure, SOURCES.get(figure.split(".")[0], "extracted core, other blocks schematic"))
         figures = [cell(values[name].get(corner, [])) for corner in CORNERS]
         lines.append(f"| {name} | {limit} | {' | '.join(figures)} | {unit} | {source} |")
     return "\n".join(lines)
