@@ -158,3 +158,4 @@ signoff/pending lists every figure not yet met, with its reason and best figure,
   specification's limits are met there.
 - IIP3 on the extracted core at the IIP3 crossing is 0.05 dB under -2 dBm. The specification's IIP3 row is on
   the schematic, which meets it there.
+- CI takes 51 minutes on 8 cores against the 30 minutes aimed at (design note "CI time").
