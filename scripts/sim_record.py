@@ -47,7 +47,7 @@ def main():
     sim = [word for word in args.sim if word != "--"]
 
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", ":(exclude)doc"], capture_output=True,
                            text=True).stdout.strip()
     runs = [("", [])] if not args.compare_schematic else [("schematic", ["--schematic"]), ("extracted", [])]
     table = {}
