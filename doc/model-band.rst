@@ -3,7 +3,7 @@ Model gain over the band
 
 Conversion gain of the real-number model from 902 to 928 MHz in 2 MHz steps, a -30 dBm tone with the 905 MHz LO and the logic in reset, as in the gain bench.
 
-Made by ``make model-band`` on 2026-12-23 at commit b6ee1e6 with uncommitted changes, which ran::
+Made by ``make model-band`` on 2026-12-23 at commit b31f662, which ran::
 
     python3 scripts/model_records.py band --parameters build/records/model/bench/spec/model/tt/model.plusargs --out build/records/model
 
@@ -22,7 +22,7 @@ The gain spans 8.01 to 9.19 dB over the band (1.18 dB) with the LO at 905 MHz, s
      - 9.136
    * - 904
      - 1
-     - 9.189
+     - 9.188
    * - 906
      - 1
      - 9.186
@@ -31,16 +31,16 @@ The gain spans 8.01 to 9.19 dB over the band (1.18 dB) with the LO at 905 MHz, s
      - 9.136
    * - 910
      - 5
-     - 9.094
+     - 9.093
    * - 912
      - 7
-     - 9.042
+     - 9.041
    * - 914
      - 9
      - 8.965
    * - 916
      - 11
-     - 8.873
+     - 8.872
    * - 918
      - 13
      - 8.762
@@ -49,7 +49,7 @@ The gain spans 8.01 to 9.19 dB over the band (1.18 dB) with the LO at 905 MHz, s
      - 8.632
    * - 922
      - 17
-     - 8.492
+     - 8.491
    * - 924
      - 19
      - 8.343
@@ -58,6 +58,6 @@ The gain spans 8.01 to 9.19 dB over the band (1.18 dB) with the LO at 905 MHz, s
      - 8.182
    * - 928
      - 23
-     - 8.013
+     - 8.012
 
 The record took 14 model runs.

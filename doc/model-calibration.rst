@@ -3,7 +3,7 @@ Model calibration over mismatch draws
 
 Wake-ups of the model, each with its own draw of the IF offset (15 mV sigma), the comparator offset (0.9 mV sigma) and the trim DAC cells (2% sigma for one unit cell, falling as the square root of the unit count). The first two sigmas are the architecture's estimates, and the 2% is an assumption of this record, not a kit figure. The RF input is quiet and the LO off, the model's time step is 1 ns, and the offset is read 0.3 us after ready.
 
-Made by ``make model-calibration`` on 2026-12-23 at commit b6ee1e6 with uncommitted changes, which ran::
+Made by ``make model-calibration`` on 2026-12-23 at commit b31f662, which ran::
 
     python3 scripts/model_records.py calibration --parameters build/records/model/bench/spec/model/tt/model.plusargs --out build/records/model
 

@@ -3,7 +3,7 @@ Model wake-up time
 
 Wake-ups of the model from power-down with pd falling at points 2 ns apart over one 50 ns clock period, the -30 dBm RF tone switched on by ready, and the wake-up time taken as in the wake bench (IF tone within 1 dB of its final level, with ready).
 
-Made by ``make model-wake`` on 2026-12-23 at commit b6ee1e6 with uncommitted changes, which ran::
+Made by ``make model-wake`` on 2026-12-23 at commit b31f662, which ran::
 
     python3 scripts/model_records.py wake --parameters build/records/model/bench/spec/model/tt/model.plusargs --out build/records/model
 
