@@ -1,9 +1,10 @@
 CI time
 =======
 
-The specification aims CI at 30 minutes. The last clean-clone ``.ci/run`` (commit 7cc180b, 8 cores, empty HOME)
-took 3058 s: about 2 minutes for the build (the logic's flow is 70 s of it) and the tests, 2096 s for the benches
-of signoff/mixer.toml, and 833 s for its three planted faults. signoff/mixer_core.toml runs beside it and takes
+The specification aims CI at 30 minutes. The last clean-clone ``.ci/run`` (commit 445a83f, 8 cores, empty HOME)
+took 2865 s: about 2 minutes for the build (the logic's flow is 70 s of it) and the tests, 1991 s for the benches
+of signoff/mixer.toml, and 746 s for its three planted faults. A run at commit 7cc180b with the same figures
+took 3058 s (2096 s and 833 s). signoff/mixer_core.toml runs beside it and takes
 under a minute.
 
 Where the time goes
@@ -69,7 +70,7 @@ Attempts
    * - 2
      - The two configurations run side by side. Listing the long benches first in signoff/mixer.toml was tried
        and had no effect, because signoff follows the order of the rows.
-     - 3058 s at commit 7cc180b with every part of the specification built
+     - 3058 s at commit 7cc180b and 2865 s at commit 445a83f, with every part of the specification built
    * - 3
      - The offset bench's largest time step raised from 2 to 5 ns (three samples at tt, a working copy)
      - the same offsets within 0.001 mV and the same 2.5 minutes a sample, so the step bound does not set the

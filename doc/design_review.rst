@@ -178,6 +178,6 @@ the row says that the mixer core was extracted.
      - risks CI time
      - The offset bench runs 7.5 us instead of 12.6 us (about 2 min a sample), the wake bench 3.0 us with only the
        nodes its measures need, and .ci/run prints its own time. With the model, the logic's bench and flow and
-       their faults, the whole run took 3058 s, so the 30 minutes are missed (design note "CI time", listed in
+       their faults, the whole run took 2865 to 3058 s, so the 30 minutes are missed (design note "CI time", listed in
        signoff/pending).
      - time printed by .ci/run

@@ -67,7 +67,7 @@ description, its curves and the records made outside CI.
 | trim_range | ≥ 60 | 81.5 | 76.9 | 85.4 | mV | block runs of the model bench |
 <!-- results table: end -->
 
-Run: `.ci/run` on a clean clone with an empty HOME, 2026-12-23, commit 7cc180b, 3058 s on 8 cores. Both configurations gave SIGNOFF PASS, and the four planted faults (pair_tail_footer, sar_early_decision, dac_unit_width and the layout fault of signoff/mixer_core.toml) were caught. trim_range is a row of the project's own configuration, which the DAC fault aims at.
+Run: `.ci/run` on a clean clone with an empty HOME, 2026-12-23, commit 445a83f, 2865 s on 8 cores (an earlier run at commit 7cc180b gave the same figures in 3058 s). Both configurations gave SIGNOFF PASS, and the four planted faults (pair_tail_footer, sar_early_decision, dac_unit_width and the layout fault of signoff/mixer_core.toml) were caught. trim_range is a row of the project's own configuration, which the DAC fault aims at.
 
 ## Use
 

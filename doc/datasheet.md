@@ -107,7 +107,7 @@ transistor gain bench at the same corner.
 | trim_range | ≥ 60 | 81.5 | 76.9 | 85.4 | mV | block runs of the model bench |
 <!-- results table: end -->
 
-Run: `.ci/run` on a clean clone with an empty HOME, 2026-12-23, commit 7cc180b, 3058 s on 8 cores. Both configurations gave SIGNOFF PASS, and the four planted faults (pair_tail_footer, sar_early_decision, dac_unit_width and the layout fault of signoff/mixer_core.toml) were caught. trim_range is a row of the project's own configuration, which the DAC fault aims at.
+Run: `.ci/run` on a clean clone with an empty HOME, 2026-12-23, commit 445a83f, 2865 s on 8 cores (an earlier run at commit 7cc180b gave the same figures in 3058 s). Both configurations gave SIGNOFF PASS, and the four planted faults (pair_tail_footer, sar_early_decision, dac_unit_width and the layout fault of signoff/mixer_core.toml) were caught. trim_range is a row of the project's own configuration, which the DAC fault aims at.
 
 ## Curves
 
@@ -158,4 +158,4 @@ signoff/pending lists every figure not yet met, with its reason and best figure,
   specification's limits are met there.
 - IIP3 on the extracted core at the IIP3 crossing is 0.05 dB under -2 dBm. The specification's IIP3 row is on
   the schematic, which meets it there.
-- CI takes 51 minutes on 8 cores against the 30 minutes aimed at (design note "CI time").
+- CI takes 48 minutes on 8 cores against the 30 minutes aimed at (design note "CI time").
