@@ -3,7 +3,7 @@ import math
 import numpy as np
 
 from . import MeasureError
-from .spectrum import amplitude, tone
+from .spectrum import amplitude, check_trace, tone
 
 BOLTZMANN = 1.380649e-23
 
@@ -96,12 +96,7 @@ def dac_steps(reference_v, bit_v, half_v):
 # START-UP
 def settle_time(t, x, t_start, tolerance, tail=100e-9):
     """Time from t_start until x stays within tolerance (a share) of its mean over the last tail seconds."""
-    t = np.asarray(t, dtype=float)
-    x = np.asarray(x, dtype=float)
-    if t.ndim != 1 or t.shape != x.shape or t.size < 2:
-        raise MeasureError("time and signal differ in shape")
-    if np.any(np.diff(t) <= 0):
-        raise MeasureError("time does not increase")
+    t, x = check_trace(t, x)
     if not t[0] <= t_start < t[-1] - tail:
         raise MeasureError(f"start {t_start:g} s leaves no settled tail before {t[-1]:g} s")
     final = float(np.mean(x[t >= t[-1] - tail]))

@@ -7,7 +7,8 @@ from . import MeasureError
 MAX_POINTS = 1 << 24
 
 
-def _check_trace(t, x):
+def check_trace(t, x):
+    """Time and signal as float arrays, checked to be one increasing time column with its samples."""
     t = np.asarray(t, dtype=float)
     x = np.asarray(x, dtype=float)
     if t.ndim != 1 or t.shape != x.shape:
@@ -78,7 +79,7 @@ def tone(t, x, freq, t_start, t_stop, f_max=10e9, method="cubic", cycle_tol=1e-3
     and the signal is resampled uniformly so that content up to f_max does
     not alias onto freq.
     """
-    t, x = _check_trace(t, x)
+    t, x = check_trace(t, x)
     if not freq > 0:
         raise MeasureError(f"tone frequency {freq:g} Hz is not positive")
     t_start, t_stop = check_window(t, t_start, t_stop)
@@ -104,7 +105,7 @@ def remove_baseline(t, x, t_start, t_stop, order, freqs, f_max=10e9, method="cub
     that matters keeps those tones out of the polynomial. Every tone of the signal above the floor that is sought
     must be listed in freqs.
     """
-    t, x = _check_trace(t, x)
+    t, x = check_trace(t, x)
     if not 0 <= order <= 8:
         raise MeasureError(f"baseline order {order} is outside 0 to 8")
     t_start, t_stop = check_window(t, t_start, t_stop)
