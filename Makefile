@@ -50,7 +50,10 @@ signoff: build
 	for config in $(CONFIGS); do echo "== signoff run $$config"; cat build/logs/$$(basename $$config .toml).log; done; \
 	exit $$status
 
-test: build pytest logic-test signoff
+# The build's parts, and then the tests and the sign-off, run side by side, each printing its output whole.
+test:
+	$(MAKE) -j4 --output-sync=target build
+	$(MAKE) -j3 --output-sync=target pytest logic-test signoff
 	@echo "== signoff/pending"; cat signoff/pending
 
 clean:

@@ -29,7 +29,9 @@ cl if_p if_n 1p
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-tran 10p 1.5u 0 20p
+* The gain is read from 0.3 to 0.5 us, two IF periods that hold whole periods of the RF and the LO too, once the
+* post-amplifier's settling drift has been fitted out of the IF.
+tran 10p 0.5u 0 20p
 wrdata gain.txt v(rf_p) v(rf_n) v(if_p) v(if_n) v(vcc) i(vcc)
 .endc
 .end

@@ -200,8 +200,10 @@ PD_RELEASE = 1.501e-6
 
 # MODEL RUN
 MODEL_SOURCES = ["rtl/mixer_model.sv", "rtl/cal_fsm.sv", "tb/mixer_model_run_tb.sv"]
-GAIN_START = 0.5e-6
-GAIN_STOP = 1.5e-6
+# the gain bench's window, for the model and the transistor gain deck alike
+GAIN_START = 0.3e-6
+GAIN_STOP = 0.5e-6
+GAIN_BASELINE = 3
 
 
 def note(text):
@@ -357,14 +359,27 @@ def bias_start(folder, preamble, vdd):
                for node in ("v(ntail)", "v(vb_pair)", "v(vb_quad)"))
 
 
-def noise_figure(folder):
+def start_noise(folder):
     noise_dir = folder / "noise"
     noise_dir.mkdir(exist_ok=True)
     env = dict(os.environ, SIGNOFF_DIR=str(noise_dir))
-    result = run([sys.executable, str(ROOT / "benches" / "noise.py")], ROOT, folder / "noise.log", env=env)
-    if result.returncode != 0:
+    return subprocess.Popen([sys.executable, str(ROOT / "benches" / "noise.py")], cwd=ROOT, env=env,
+                            stdout=open(folder / "noise.log", "w"), stderr=subprocess.STDOUT)
+
+
+def finish(process, what):
+    """Exit status of a run started beside the block runs, which is killed at the time-out."""
+    try:
+        return process.wait(timeout=TIMEOUT)
+    except subprocess.TimeoutExpired:
+        process.kill()
+        raise MeasureError(f"the {what} timed out") from None
+
+
+def noise_figure(folder, process):
+    if finish(process, "noise estimate") != 0:
         raise MeasureError(f"the noise estimate failed; see {folder / 'noise.log'}")
-    match = re.search(r"^nf_dsb_db = (\S+)$", result.stdout, re.MULTILINE)
+    match = re.search(r"^nf_dsb_db = (\S+)$", (folder / "noise.log").read_text(errors="replace"), re.MULTILINE)
     if not match:
         raise MeasureError("the noise estimate printed no nf_dsb_db")
     return float(match.group(1))
@@ -397,17 +412,15 @@ def gain_deck(folder, header, netlist):
 
 
 def transistor_gain(folder, process):
-    try:
-        status = process.wait(timeout=TIMEOUT)
-    except subprocess.TimeoutExpired:
-        process.kill()
-        raise MeasureError("the transistor gain deck timed out") from None
+    status = finish(process, "transistor gain deck")
     output = (folder / "gain.sp.log").read_text(errors="replace")
     if status != 0 or re.search(r"\berror\b", output, re.IGNORECASE):
         raise MeasureError(f"ngspice failed on gain.sp; see {folder / 'gain.sp.log'}")
     # the gain bench's own post-processing
     result = run([sys.executable, "-m", "mixmeas", "gain", str(folder / "gain.txt"), "--rf", "v(rf_p),v(rf_n)",
-                  "--if", "v(if_p),v(if_n)", "--start", "0.5e-6"], ROOT, folder / "mixmeas.log")
+                  "--if", "v(if_p),v(if_n)", "--start", f"{GAIN_START:g}", "--stop", f"{GAIN_STOP:g}",
+                  "--baseline", str(GAIN_BASELINE)], ROOT,
+                 folder / "mixmeas.log")
     match = re.search(r"^gain_db = (\S+)$", result.stdout, re.MULTILINE)
     if result.returncode != 0 or not match:
         raise MeasureError(f"mixmeas gain failed on the transistor deck; see {folder / 'mixmeas.log'}")
@@ -423,12 +436,13 @@ def run_model(folder, parameters):
                 folder / "iverilog.log")
     if build.returncode != 0:
         raise MeasureError(f"iverilog failed on the model; see {folder / 'iverilog.log'}")
-    simulation = run(["vvp", "-n", "model.vvp", *plusargs, "+out=model.txt"], folder, folder / "vvp.log")
+    window = [f"+record_s={GAIN_START / 2:g}", f"+stop_s={GAIN_STOP:g}"]
+    simulation = run(["vvp", "-n", "model.vvp", *plusargs, *window, "+out=model.txt"], folder, folder / "vvp.log")
     if simulation.returncode != 0 or "$finish called" not in simulation.stdout + simulation.stderr:
         raise MeasureError(f"the model run did not finish; see {folder / 'vvp.log'}")
     table = read_table(folder / "model.txt", ["rf", "if_out"])
     return conversion_gain_db(table["time"].real, table["rf"].real, table["if_out"].real, F_RF, F_IF, GAIN_START,
-                              GAIN_STOP)
+                              GAIN_STOP, baseline=GAIN_BASELINE)
 
 
 def main():
@@ -439,8 +453,10 @@ def main():
     temp = float(os.environ["SIGNOFF_TEMP"])
     preamble = (f".include {header}\n.include {netlist}\n.include {ROOT / 'spice' / 'wire_loads.sp'}\n")
 
-    # The transistor gain deck is the longest run, so it goes first and runs beside the block runs.
+    # The transistor gain deck and the noise estimate are the longest runs, so they start first and run beside
+    # the block runs.
     transistors = gain_deck(folder, header, netlist)
+    noise = start_noise(folder)
     try:
         blocks = small_signal(folder, preamble, vdd)
         trim = dac(folder, preamble, vdd)
@@ -448,9 +464,10 @@ def main():
         pair_v = pair_intercept(folder, preamble, vdd)
         post_v = post_amp_intercept(folder, preamble, vdd)
         start = bias_start(folder, preamble, vdd)
-        nf_db = noise_figure(folder)
+        nf_db = noise_figure(folder, noise)
     except BaseException:
         transistors.kill()
+        noise.kill()
         raise
 
     # PARAMETERS

@@ -22,22 +22,27 @@ cl if_p if_n 1p
 
 .options reltol=1e-3
 
-* A second comparator on the macro's tail line, its input swept from -6 to +6 mV after the bias is up,
-* gives a comparator offset of this sample (its own devices, not those of the comparator in the macro).
-bcmpp cmp_inp 0 v = v(vcc) - 0.25 + 3m * (2 * (time - 1u) / 6.5u - 1)
-bcmpn cmp_inn 0 v = v(vcc) - 0.25 - 3m * (2 * (time - 1u) / 6.5u - 1)
+* A second comparator on the macro's tail line, its input swept from -6 to +6 mV over the 36 clock periods
+* after 2.5 us, gives a comparator offset of this sample (its own devices, not those of the comparator in the
+* macro). It is strobed on the clock's edges only during the sweep, because each decision costs run time.
+bcmpp cmp_inp 0 v = v(vcc) - 0.25 + 3m * (2 * (time - 2.5u) / 1.8u - 1)
+bcmpn cmp_inn 0 v = v(vcc) - 0.25 - 3m * (2 * (time - 2.5u) / 1.8u - 1)
 rcmpp cmp_inp cmp_p 475
 rcmpn cmp_inn cmp_n 475
 ccmpp cmp_p 0 1p
 ccmpn cmp_n 0 1p
-xprobe vcc 0 xdut.xanalog.ntail cmp_p cmp_n clk vcc cmp_out comparator
+vpclk spclk 0 pulse(0 {vdd} 2.51u 1n 1n 24n 50n 36)
+rpclk spclk pclk 50
+xprobe vcc 0 xdut.xanalog.ntail cmp_p cmp_n pclk vcc cmp_out comparator
 ccmpo cmp_out 0 5f
 
 .control
+set wr_singlescale
+set wr_vecnames
 set numdgt=12
 save v(vcc) v(if_p) v(if_n) v(ready) v(xdut.half) v(cmp_p) v(cmp_n) v(cmp_out)
 + v(xdut.trim0) v(xdut.trim1) v(xdut.trim2) v(xdut.trim3) v(xdut.trim4)
-tran 1n 7.5u 0 2n
+tran 1n 4.3u 0 2n
 let vth = v(vcc)[0] / 2
 let vdiff = v(if_p) - v(if_n)
 
@@ -47,24 +52,19 @@ let t_pre = t_search - 5n
 meas tran pre find vdiff at=$&t_pre
 let offset_pre_mv = abs(pre) * 1000
 
-* after calibration: from ready to the end, 5 us later
-* The IF moves from ready towards its settled offset with the high-pass time constant, about 1.3 us, and never
-* past it, so 5 us reads the settled value within 1%.
+* at ready; the offset after it and its settled value come from the post-processing
 meas tran t_ready when v(ready)=$&vth rise=1
-meas tran post_max max vdiff from=$&t_ready to=7.5u
-meas tran post_min min vdiff from=$&t_ready to=7.5u
 meas tran post_ready find vdiff at=$&t_ready
-let offset_post_mv = 1000 * max(abs(post_max), abs(post_min))
 let offset_ready_mv = 1000 * abs(post_ready)
-let hold_us = (7.5u - t_ready) * 1e6
 let trim_code = (v(xdut.trim0) + 2 * v(xdut.trim1) + 4 * v(xdut.trim2) + 8 * v(xdut.trim3) + 16 * v(xdut.trim4)) / v(vcc)
 
 * probe comparator: the ramp input where its decisions turn from 0 to 1
 let ramp = v(cmp_p) - v(cmp_n)
-meas tran t_flip when v(cmp_out)=$&vth rise=1 td=1u
+meas tran t_flip when v(cmp_out)=$&vth rise=1 td=2.5u
 meas tran flip find ramp at=$&t_flip
 let comp_offset_mv = flip * 1000
 let code = trim_code[length(trim_code) - 1]
-print offset_pre_mv offset_ready_mv offset_post_mv hold_us code comp_offset_mv
+print offset_pre_mv offset_ready_mv code comp_offset_mv
+wrdata offset.txt v(if_p) v(if_n) v(ready)
 .endc
 .end

@@ -29,10 +29,11 @@ save vcc#branch v(vcc) v(if_n) v(if_p) v(xdut.xanalog.c1) v(xdut.xanalog.c2) v(x
 + v(xdut.xanalog.xbias.q2_emitter) v(xdut.xanalog.xbias.replica) v(xdut.xanalog.bias_loop)
 + v(xdut.xanalog.xcomp.collector_a) v(xdut.xanalog.xcomp.collector_b) v(xdut.xanalog.xcomp.emitter)
 + v(xdut.xanalog.xpost.ep) v(xdut.xanalog.xpost.f7) v(xdut.xanalog.xpost.f8) v(xdut.xanalog.y)
-tran 1n 5u 0 2n
-* After the ramp, nodes that float asleep settle through forward-biased junctions, which draws 0.7 uA at
-* 1 us and 0.09 uA at 4 us at slow, -20 C, so the current is taken late.
-meas tran idd avg i(vcc) from=4u to=5u
+* After the ramp, nodes that float asleep settle through forward-biased junctions. At 85 C, where pd_current is
+* judged, leakage settles them within a microsecond (2 to 3 us reads 0.01 uA above 4 to 5 us at slow); cold, the
+* current is still falling at 3 us, so it reads high there.
+tran 1n 3u 0 2n
+meas tran idd avg i(vcc) from=2u to=3u
 let idd_ua = -idd * 1e6
 print idd_ua
 wrdata powerdown.txt v(vcc)

@@ -43,7 +43,8 @@ save v(pd) v(ready) v(rf_p) v(rf_n) v(if_p) v(if_n) v(xdut.half) v(xdut.xanalog.
 + v(xdut.xanalog.xcomp.collector_a) v(xdut.xanalog.xcomp.collector_b) v(xdut.xanalog.xcomp.emitter)
 + v(xdut.xanalog.xpost.ep) v(xdut.xanalog.xpost.f7) v(xdut.xanalog.xpost.f8) v(xdut.xanalog.y)
 + v(xdut.trim0) v(xdut.trim1) v(xdut.trim2) v(xdut.trim3) v(xdut.trim4)
-tran 50p 3.0u 0 50p
+* ready rises near 2.26 us and the IF settles near 2.35 us, ahead of the last 0.2 us, where the gain is read.
+tran 50p 2.7u 0 50p
 let vth = v(vcc)[length(v(vcc)) - 1] / 2
 
 * post-amplifier bases at the start and the end of the search

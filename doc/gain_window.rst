@@ -306,3 +306,8 @@ Neither deck was shortened. The gain needs no more than a 200 ns window once the
 post-processing of the gain testbench fits no drift, so a shorter window would read up to 0.4 dB off (0.25 to
 0.45 us gave 8.45 to 9.10 dB at tt for a true 8.78 dB). The IIP3 row is defined over a 1 us window, and its 0.5 us
 lead-in could only be cut together with the window start in signoff/mixer.toml.
+
+The gain testbench has since taken the drift fit (``--baseline 3``, a cubic fitted with the IF tone, as in the IIP3
+testbench) and reads 0.3 to 0.5 us of a 0.5 us run. On the waveform of the 1.5 us run at tt the fit gives 8.748 dB
+over 0.5 to 1.5 us and 8.737 dB over 0.3 to 0.5 us, against 8.885 dB without it, so the gain row now prints the
+drift-free figure (see the note on CI time).

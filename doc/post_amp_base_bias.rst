@@ -28,9 +28,9 @@ start and the end of the search. The remaining common-mode change is real and sm
 differential path:
 
 - the differential error over the search is 0.12 to 0.13 mV at the bases at every corner;
-- the offset bench, which reads the IF from ready until 5 us later, sees no drift beyond the reconnection transient
+- the offset bench, which then read the IF from ready until 5 us later, saw no drift beyond the reconnection transient
   described in the note on the offset after reconnection (at tt, 60 samples);
-- the gain after ready is read over 0.4 us from 0.34 us after ready at tt, where the base common mode is within
+- the gain after ready was read over 0.4 us from 0.34 us after ready at tt, where the base common mode is within
   a few millivolts of its final value.
 
 Results

@@ -26,8 +26,10 @@ Fix
 - After the ramp, nodes that float asleep (emitters above an off tail, the core's coupling capacitors) settle
   through forward-biased junctions. At slow, -20 C this draws 0.69 uA averaged over 1 to 2 us, 0.22 uA over 2 to
   4 us, 0.09 uA over 4 to 6 us and 0.03 uA over 8 to 10 us (a 10 us run of the same deck). At fast, 85 C the
-  current is 0.52 uA from 1 us on, because leakage settles those nodes at once. The bench therefore runs 5 us and
-  averages the current over the last microsecond.
+  current is 0.52 uA from 1 us on, because leakage settles those nodes at once. The bench therefore ran 5 us and
+  averaged the current over the last microsecond. It now runs 3 us and averages over 2 to 3 us, because pd_current
+  is judged at 85 C only, where that reads 0.117 uA at tt and 0.032 uA at slow against 0.116 and 0.023 uA over 4
+  to 5 us. The largest collector-emitter voltage comes at the end of the ramp in both lengths.
 
 Results
 -------

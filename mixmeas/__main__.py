@@ -5,6 +5,7 @@ from . import MeasureError
 from .flowreport import flow_figures
 from .gain import conversion_gain_db
 from .netlist import npn_devices, vce_columns
+from .offset import offset_after_ready
 from .iip3 import two_tone
 from .power import supply_power
 from .vce import vce_max
@@ -52,7 +53,7 @@ def run_gain(args):
     table, t = load(args.file, args.rf, args.if_, *supply)
     stop = args.stop if args.stop is not None else args.start + 1e-6
     figure("gain_db", conversion_gain_db(t, signal(table, args.rf), signal(table, args.if_),
-                                         args.f_rf, args.f_if, args.start, stop))
+                                         args.f_rf, args.f_if, args.start, stop, baseline=args.baseline))
     if args.supply:
         vdd = float(args.vdd) if _is_float(args.vdd) else table[args.vdd].real
         figure("power_mw", 1e3 * supply_power(t, table[args.supply].real, vdd, args.start, stop))
@@ -83,7 +84,18 @@ def run_wake(args):
     if args.rf:
         stop = float(t[-1])
         figure("gain_db", conversion_gain_db(t, signal(table, args.rf), signal(table, args.if_),
-                                             args.f_rf, args.f_if, stop - args.gain_window, stop))
+                                             args.f_rf, args.f_if, stop - args.gain_window, stop,
+                                             baseline=args.baseline))
+
+
+def run_offset(args):
+    table, t = load(args.file, args.if_, args.ready)
+    ready_rise = crossing(t, table[args.ready].real, args.level, "rise")
+    result = offset_after_ready(t, signal(table, args.if_), ready_rise, skip=args.skip, min_hold=args.min_hold)
+    figure("offset_post_mv", 1e3 * result["offset_v"])
+    figure("offset_settled_mv", 1e3 * result["settled_v"])
+    figure("settle_tau_us", 1e6 * result["tau_s"])
+    figure("hold_us", 1e6 * result["hold_s"])
 
 
 def run_vce(args):
@@ -131,6 +143,7 @@ def parser():
     gain.add_argument("--stop", type=float, help="default: start + 1 us")
     gain.add_argument("--supply", help="branch current of the supply source")
     gain.add_argument("--vdd", help="supply voltage, a number or a column")
+    gain.add_argument("--baseline", type=int, help="order of a drift polynomial removed from the IF output")
     gain.set_defaults(run=run_gain)
 
     iip3 = commands.add_parser("iip3", help="two-tone IIP3")
@@ -159,7 +172,17 @@ def parser():
     wake.add_argument("--rf", help="RF pins, for the gain over the last gain window")
     wake.add_argument("--f-rf", type=float, default=915e6)
     wake.add_argument("--gain-window", type=float, default=1e-6)
+    wake.add_argument("--baseline", type=int, help="order of a drift polynomial removed from the IF for the gain")
     wake.set_defaults(run=run_wake)
+
+    offset = commands.add_parser("offset", help="IF offset after ready and the value that it settles to")
+    offset.add_argument("file")
+    offset.add_argument("--if", dest="if_", required=True)
+    offset.add_argument("--ready", required=True)
+    offset.add_argument("--level", type=float, default=0.75, help="logic threshold (V)")
+    offset.add_argument("--skip", type=float, default=0.1e-6, help="time after ready left out of the fit")
+    offset.add_argument("--min-hold", type=float, default=1.5e-6, help="least run time after ready")
+    offset.set_defaults(run=run_offset)
 
     vce = commands.add_parser("vce", help="largest collector-emitter voltage")
     vce.add_argument("file")

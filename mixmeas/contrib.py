@@ -16,7 +16,9 @@ def group_contributions(plot, groups, skip=(), split=None):
     """
     names = [name[len("onoise_"):] for name in plot if name.startswith("onoise_") and name != "onoise_spectrum"]
     present = set(names)
-    totals = [name for name in names if not any(name != other and name.startswith(other + "_") for other in present)]
+    # A generator's name is its device's name, an underscore and more; checking each underscore's prefix is linear.
+    totals = [name for name in names
+              if not any(name[:index] in present for index, char in enumerate(name) if char == "_")]
     sums = {}
     for device in totals:
         if any(matches(device, key) for key in skip):

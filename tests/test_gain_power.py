@@ -65,3 +65,30 @@ def test_average_outside_data_fails():
     t = uneven_time(1e-6, 1e-9)
     with pytest.raises(MeasureError, match="not inside"):
         average(t, t, 0.5e-6, 1.2e-6)
+
+
+def drifting_if(t):
+    """IF tone of 30 mV with the post-amplifier's settling drift, 60 mV decaying with 0.9 us, below it."""
+    return 0.03 * np.cos(2 * np.pi * 10e6 * t + 1.0) + 0.06 * np.exp(-t / 0.9e-6)
+
+
+def test_drift_leaks_into_a_short_window():
+    t = uneven_time(0.5e-6, 20e-12)
+    rf = 0.01 * np.cos(2 * np.pi * 915e6 * t)
+    plain = conversion_gain_db(t, rf, drifting_if(t), 915e6, 10e6, 0.3e-6, 0.5e-6)
+    assert abs(plain - 20 * math.log10(3)) > 0.1
+
+
+@pytest.mark.parametrize("order", [2, 3])
+def test_drift_fitted_out_of_a_short_window(order):
+    t = uneven_time(0.5e-6, 20e-12)
+    rf = 0.01 * np.cos(2 * np.pi * 915e6 * t)
+    gain = conversion_gain_db(t, rf, drifting_if(t), 915e6, 10e6, 0.3e-6, 0.5e-6, baseline=order)
+    assert gain == pytest.approx(20 * math.log10(3), abs=0.01)
+
+
+def test_drift_fit_keeps_a_halved_tone_halved():
+    t = uneven_time(0.5e-6, 20e-12)
+    rf = 0.02 * np.cos(2 * np.pi * 915e6 * t)
+    gain = conversion_gain_db(t, rf, drifting_if(t), 915e6, 10e6, 0.3e-6, 0.5e-6, baseline=3)
+    assert gain == pytest.approx(20 * math.log10(1.5), abs=0.01)
