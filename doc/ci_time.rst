@@ -1,58 +1,57 @@
 CI time
 =======
 
-The specification aims CI at 30 minutes. The last clean-clone ``.ci/run`` (commit 445a83f, 8 cores, empty HOME)
-took 2865 s: about 2 minutes for the build (the logic's flow is 70 s of it) and the tests, 1991 s for the benches
-of signoff/mixer.toml, and 746 s for its three planted faults. A run at commit 7cc180b with the same figures
-took 3058 s (2096 s and 833 s). signoff/mixer_core.toml runs beside it and takes
-under a minute.
+The specification aims CI at 30 minutes. The clean-clone ``.ci/run`` at commit a162613 (8 cores, empty HOME) took
+1552 s: 81 s for the build, then 1215 s for the benches of signoff/mixer.toml and 253 s for its three planted
+faults, with the tests and signoff/mixer_core.toml running beside them. Every row and fault gave the same verdict as
+in the 2865 s run at commit 445a83f.
 
 Where the time goes
 -------------------
 
-The figures are one-core times of single bench runs, from the sign-off logs of that run and of the runs named in
-the design notes.
+Each ngspice run of the whole macro solves about 2250 equations, and loading the HBT and MOS models takes 80% of
+its time. Wherever the 905 MHz LO runs, the time step follows the LO edges (14 ps on the edges, 43 ps on the flat
+tops), so those runs cost about 4 minutes a microsecond on a loaded machine. signoff starts the runs in the order
+of the specification's rows, on 8 slots, and each fault gets 2 cores.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Runs
-     - Minutes a run
-     - Core minutes
+     - Seconds a run (a162613)
+     - Seconds a run (445a83f)
+   * - iip3 (1.5 us, reltol 1e-4)
+     - 3
+     - 940 to 990
+     - 980 to 1050
+   * - wake (2.7 us)
+     - 3
+     - 670 to 760
+     - 870 to 940
    * - offset
      - 30 samples at tt
-     - 2.5
-     - 75
-   * - iip3
+     - about 60
+     - about 140
+   * - model
      - 3
-     - 15
-     - 45
-   * - wake
-     - 3
-     - 13
-     - 39
-   * - model (the transistor gain deck beside the block runs)
-     - 3
-     - 12
-     - 36
+     - 140 to 180
+     - 510 to 560
    * - gain
      - 3
-     - 6.5
-     - 20
+     - 140 to 170
+     - 460 to 530
    * - powerdown
-     - 6 (each corner, and each at 85 C)
-     - 1.8
-     - 11
-   * - the rest
-     -
-     -
-     - about 10
+     - 6
+     - 55 to 70
+     - 100 to 155
+   * - noise
+     - 1
+     - 36
+     - 157
 
-That is about 236 core minutes, or 30 minutes on 8 cores with perfect packing, before the faults. signoff starts
-the runs in the order of the specification's rows, so wake and model start last, and the faults run after the
-benches. The DAC fault reruns the whole model bench at every corner, and its transistor gain deck alone takes
-about 7 minutes.
+The wake bench starts once the offset samples have been handed out, at 446 s, and ends last, at 1214 s. The DAC
+fault reruns the model bench at three corners on its 2 cores, 250 s.
 
 Attempts
 --------
@@ -75,7 +74,34 @@ Attempts
      - The offset bench's largest time step raised from 2 to 5 ns (three samples at tt, a working copy)
      - the same offsets within 0.001 mV and the same 2.5 minutes a sample, so the step bound does not set the
        run time. Not kept.
+   * - 4
+     - Each run shortened to what its figure needs, listed below
+     - 1552 s at commit a162613
 
-Each remaining lever drops coverage that the specification asks for (samples, the 1 us two-tone window, the 3 us
-wake-up with its gain, the transistor gain deck inside the model bench, or a fault). The CI time therefore stays
-listed in signoff/pending with the figure above.
+The changes of attempt 4:
+
+- The offset bench holds 2.0 us after ready instead of 5.2 us. ``python3 -m mixmeas offset`` fits one exponential
+  to the IF from 0.1 us after ready and takes the larger of the largest IF magnitude after ready and the settled
+  value. On five samples at tt the 2 us fit and a fit over the whole 5 us agree within 0.012 mV, and both read 0.005
+  to 0.03 mV above the old 5 us reading, which was still settling. The second comparator is strobed only over the
+  36 clock periods of its sweep, since its decisions had more than doubled the run time; its offset is now read in steps of
+  0.33 mV instead of 0.09 mV.
+- The gain bench fits a cubic drift out of the IF together with the tone, as the IIP3 bench does, and reads 0.3 to
+  0.5 us of a 0.5 us run. The post-amplifier's settling from its operating point had leaked into the 10 MHz bin and
+  read 0.14 dB high (design note "Gain window"), so the gain row now prints the drift-free figure. The model bench
+  runs the same deck and window.
+- The wake bench runs 2.7 us and reads its gain over the last 0.2 us with the same fit (8.749 dB at tt against
+  8.747 dB over the last 0.4 us without it).
+- The powerdown bench runs 3 us and averages the supply current over 2 to 3 us (design note "Power-down from a
+  power-on").
+- The noise post-processing grouped its per-device contributions by a quadratic search over about 4300 names, 1.8 s
+  a noise plot and 64 plots a run. It is now linear and gives the same sums; the noise bench takes 36 s instead of
+  157 s, and the model bench runs it beside the block runs.
+- The build's parts run side by side, and so do the tests and the sign-off.
+
+Tried and not kept, each on the gain or IIP3 deck at tt from the run at 445a83f:
+
+- A largest time step of 40 ps in place of 20 ps: gain within 0.002 dB, 10% faster. With 100 ps the run was no
+  faster, because the LO edges then set the step. trtol 20 changed neither the time points nor the figures.
+- reltol 1e-3 for the IIP3 deck: about 2.5 times faster, but IIP3 read 0.16 dB lower than with 1e-4, against 0.14 dB of
+  margin at slow. A 30 ps step with 1e-4 read within 0.03 dB and saved under 10%.

@@ -176,8 +176,8 @@ the row says that the mixer core was extracted.
    * - L7
      - The sign-off alone took 1795 s on 8 cores before extraction, faults and the model.
      - risks CI time
-     - The offset bench runs 7.5 us instead of 12.6 us (about 2 min a sample), the wake bench 3.0 us with only the
-       nodes its measures need, and .ci/run prints its own time. With the model, the logic's bench and flow and
-       their faults, the whole run took 2865 to 3058 s, so the 30 minutes are missed (design note "CI time", listed in
-       signoff/pending).
+     - Each run is cut to what its figure needs, with only the nodes its measures need: the offset bench holds 2 us
+       after ready and fits the IF's settling, the gain bench fits the drift out of a 0.2 us window, the wake bench
+       runs 2.7 us and the powerdown bench 3 us, and the noise post-processing is linear. The whole run, with the
+       model, the logic's bench and flow and every fault, took 1552 s at commit a162613 (design note "CI time").
      - time printed by .ci/run

@@ -87,8 +87,9 @@ Agreement with the transistors
 At each corner the bench runs the model in Icarus with the gain bench's stimulus (tb/mixer_model_run_tb.sv: a
 -30 dBm tone at 915 MHz, the 905 MHz LO, logic in reset), and also runs the transistor gain deck benches/gain.sp
 through the same header and netlist, measured with the gain bench's own ``python3 -m mixmeas gain``. Both take the
-tone over 0.5 to 1.5 us. The figure gain_error_db is the absolute difference, held to 0.5 dB by the row
-model_gain. Each row below compares the model with the extracted core netlist that signoff/mixer.toml simulates.
+tone over 0.3 to 0.5 us with a cubic drift fitted out of the IF. The figure gain_error_db is the absolute difference, held to 0.5 dB by the row
+model_gain. Each row below compares the model with the extracted core netlist that signoff/mixer.toml simulates,
+from the model bench of the clean-clone ``.ci/run`` at commit a162613.
 
 .. list-table::
    :header-rows: 1
@@ -99,26 +100,27 @@ model_gain. Each row below compares the model with the extracted core netlist th
      - gain_error_db
      - Command
    * - tt
-     - 8.916
      - 8.885
-     - 0.031
-     - ``signoff sim signoff/mixer.toml model --corner tt --out /tmp/model/runs/tt2``
+     - 8.737
+     - 0.147
+     - ``signoff run signoff/mixer.toml`` (model bench at tt)
    * - slow
-     - 9.852
-     - 9.572
-     - 0.280
-     - ``signoff sim signoff/mixer.toml model --corner slow --out /tmp/model/runs/slow2``
+     - 9.853
+     - 9.458
+     - 0.394
+     - ``signoff run signoff/mixer.toml`` (model bench at slow)
    * - fast
-     - 7.581
-     - 7.790
-     - 0.209
-     - ``signoff sim signoff/mixer.toml model --corner fast --out /tmp/model/runs/fast2``
+     - 7.521
+     - 7.601
+     - 0.079
+     - ``signoff run signoff/mixer.toml`` (model bench at fast)
 
 The error moves with quad_conversion, which reads 0.671 at slow and 0.633 at fast. The DC drive at the quad emitters
 sees no shunt capacitance at X/Y, while the RF current divides with C_X differently through each switching
 transition, so the split of the conversion into a held-quad transconductance and a switched DC does not hold
-exactly. The bench takes 7 to 8 minutes at each corner on two processes (the gain deck beside the block runs), and
-11 to 13 minutes of CPU time.
+exactly. Before the gain bench fitted its drift out, the transistor figures read 0.12 to 0.19 dB higher (8.885,
+9.572 and 7.790 dB over 0.5 to 1.5 us) and the errors were 0.031, 0.280 and 0.209 dB. The bench takes about 2.5
+minutes at each corner on three processes (the gain deck and the noise estimate beside the block runs).
 
 The bench also prints trim_range_mv (half the sum of the five steps), which the project row trim_range holds to at
 least 60 mV. That covers the offset before calibration, about 15 mV sigma, to 4 sigma. The runs above give 81.5,

@@ -39,7 +39,7 @@ description, its curves and the records made outside CI.
 <!-- results table: begin -->
 | Row | Limit | tt | slow | fast | Unit | Source |
 |---|---|---|---|---|---|---|
-| gain | ≥ 6 | 8.88 | 9.57 | 7.79 | dB | extracted core, other blocks schematic |
+| gain | ≥ 6 | 8.74 | 9.46 | 7.6 | dB | extracted core, other blocks schematic |
 | iip3 | ≥ -2 | -0.487 | -1.86 | 1.19 | dBm | extracted core, other blocks schematic |
 | nf_dsb | ≤ 14 | 13.5 |  |  | dB | extracted core, other blocks schematic |
 | nf_dsb_stretch | ≤ 11 (stretch) | 13.5 |  |  | dB | extracted core, other blocks schematic |
@@ -47,18 +47,18 @@ description, its curves and the records made outside CI.
 | quad_noise_5lo | reported | 1.02 |  |  | nV/rtHz | extracted core, other blocks schematic |
 | rf_port_passive | ≥ 0 | 22.3 | 24.1 | 20.4 | ohm | extracted core, other blocks schematic |
 | hp_corner | ≤ 2 | 0.161 | 0.145 | 0.176 | MHz | extracted core, other blocks schematic |
-| offset | ≤ 10 | 0.121 to 4.7 |  |  | mV | extracted core, other blocks schematic |
+| offset | ≤ 10 | 0.121 to 4.73 |  |  | mV | extracted core, other blocks schematic |
 | offset_precal | reported | 0.102 to 20.9 |  |  | mV | extracted core, other blocks schematic |
 | wake | ≤ 3 | 2.15 | 2.15 | 2.1 | us | extracted core, other blocks schematic |
 | function_typ | ≥ 6 | 8.75 |  |  | dB | extracted core, other blocks schematic |
-| function | ≥ 6 | 8.75 | 9.48 | 7.6 | dB | extracted core, other blocks schematic |
+| function | ≥ 6 | 8.75 | 9.48 | 7.61 | dB | extracted core, other blocks schematic |
 | power | ≤ 14 | 12.3 |  |  | mW | extracted core, other blocks schematic |
-| pd_current | ≤ 1 | 0.116 | 0.0228 | 0.516 | uA | extracted core, other blocks schematic |
+| pd_current | ≤ 1 | 0.117 | 0.0317 | 0.516 | uA | extracted core, other blocks schematic |
 | vce_powerdown | ≤ 1.5 | 0.741 | 0.841 | 0.619 | V | extracted core, other blocks schematic |
 | vce_wake | ≤ 1.5 | 1.3 | 1.37 | 1.38 | V | extracted core, other blocks schematic |
 | stability | ≥ 45 | 69 | 65.7 | 71 | deg | extracted core, other blocks schematic |
 | startup | ≤ 1 | 0.314 | 0.193 | 0.176 | us | extracted core, other blocks schematic |
-| model_gain | ≤ 0.5 | 0.0313 | 0.28 | 0.209 | dB | model against the extracted core |
+| model_gain | ≤ 0.5 | 0.147 | 0.394 | 0.0794 | dB | model against the extracted core |
 | logic_bench | ≤ 0 | 0 |  |  |  | RTL in Icarus |
 | logic_reset | ≤ 0 | 0 |  |  |  | RTL in Icarus |
 | flow_violations | ≤ 0 | 0 |  |  |  | routed logic |
@@ -67,7 +67,7 @@ description, its curves and the records made outside CI.
 | trim_range | ≥ 60 | 81.5 | 76.9 | 85.4 | mV | block runs of the model bench |
 <!-- results table: end -->
 
-Run: `.ci/run` on a clean clone with an empty HOME, 2026-12-23, commit 445a83f, 2865 s on 8 cores (an earlier run at commit 7cc180b gave the same figures in 3058 s). Both configurations gave SIGNOFF PASS, and the four planted faults (pair_tail_footer, sar_early_decision, dac_unit_width and the layout fault of signoff/mixer_core.toml) were caught. trim_range is a row of the project's own configuration, which the DAC fault aims at.
+Run: `.ci/run` on a clean clone with an empty HOME, 2026-12-24, commit a162613, 1552 s on 8 cores. Both configurations gave SIGNOFF PASS, and the four planted faults (pair_tail_footer, sar_early_decision, dac_unit_width and the layout fault of signoff/mixer_core.toml) were caught. trim_range is a row of the project's own configuration, which the DAC fault aims at. scripts/results_table.py writes the table from the run's spec/values.csv.
 
 ## Use
 
