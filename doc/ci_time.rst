@@ -4,7 +4,8 @@ CI time
 The specification aims CI at 30 minutes. The clean-clone ``.ci/run`` at commit a162613 (8 cores, empty HOME) took
 1552 s: 81 s for the build, then 1215 s for the benches of signoff/mixer.toml and 253 s for its three planted
 faults, with the tests and signoff/mixer_core.toml running beside them. Every row and fault gave the same verdict as
-in the 2865 s run at commit 445a83f.
+in the 2865 s run at commit 445a83f. A second clean-clone run at commit e222df9, which changes documentation and
+signoff/pending only, gave the same figures in 1625 s.
 
 Where the time goes
 -------------------

@@ -107,7 +107,7 @@ transistor gain bench at the same corner.
 | trim_range | ≥ 60 | 81.5 | 76.9 | 85.4 | mV | block runs of the model bench |
 <!-- results table: end -->
 
-Run: `.ci/run` on a clean clone with an empty HOME, 2026-12-24, commit a162613, 1552 s on 8 cores. Both configurations gave SIGNOFF PASS, and the four planted faults (pair_tail_footer, sar_early_decision, dac_unit_width and the layout fault of signoff/mixer_core.toml) were caught. trim_range is a row of the project's own configuration, which the DAC fault aims at. scripts/results_table.py writes the table from the run's spec/values.csv.
+Run: `.ci/run` on a clean clone with an empty HOME, 2026-12-24, commit a162613, 1552 s on 8 cores (a rerun at commit e222df9, which changes documentation only, gave the same figures in 1625 s). Both configurations gave SIGNOFF PASS, and the four planted faults (pair_tail_footer, sar_early_decision, dac_unit_width and the layout fault of signoff/mixer_core.toml) were caught. trim_range is a row of the project's own configuration, which the DAC fault aims at. scripts/results_table.py writes the table from the run's spec/values.csv.
 
 ## Curves
 
