@@ -2,9 +2,11 @@
 import math
 import os
 import re
+import shlex
 import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -13,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from mixmeas import MeasureError
+from mixmeas.__main__ import parser as mixmeas_parser
 from mixmeas.gain import conversion_gain_db
 from mixmeas.model import (cascade_intercept, dac_steps, differential_transfer, first_order_pole, high_pass_corner,
                            input_noise_density, pin_dbm, quad_conversion, settle_time, shelf_gain,
@@ -200,10 +203,6 @@ PD_RELEASE = 1.501e-6
 
 # MODEL RUN
 MODEL_SOURCES = ["rtl/mixer_model.sv", "rtl/cal_fsm.sv", "tb/mixer_model_run_tb.sv"]
-# the gain bench's window, for the model and the transistor gain deck alike
-GAIN_START = 0.3e-6
-GAIN_STOP = 0.5e-6
-GAIN_BASELINE = 3
 
 
 def note(text):
@@ -411,16 +410,29 @@ def gain_deck(folder, header, netlist):
                             stderr=subprocess.STDOUT)
 
 
-def transistor_gain(folder, process):
+def gain_post():
+    """The gain bench's post-processing as signoff/mixer.toml gives it: its mixmeas words and their arguments."""
+    benches = tomllib.loads((ROOT / "signoff" / "mixer.toml").read_text()).get("bench", [])
+    posts = [bench.get("post", "") for bench in benches if bench.get("name") == "gain"]
+    words = shlex.split(posts[0]) if len(posts) == 1 else []
+    if words[:4] != ["python3", "-m", "mixmeas", "gain"] or "&&" in words:
+        raise MeasureError("signoff/mixer.toml no longer gives the gain bench one mixmeas gain post-processing")
+    try:
+        arguments = mixmeas_parser().parse_args(words[3:])
+    except SystemExit:
+        raise MeasureError("the gain bench's post-processing in signoff/mixer.toml does not parse") from None
+    if arguments.stop is None:
+        raise MeasureError("the gain bench's post-processing in signoff/mixer.toml gives no --stop")
+    return words[3:], arguments
+
+
+def transistor_gain(folder, process, post):
     status = finish(process, "transistor gain deck")
     output = (folder / "gain.sp.log").read_text(errors="replace")
     if status != 0 or re.search(r"\berror\b", output, re.IGNORECASE):
         raise MeasureError(f"ngspice failed on gain.sp; see {folder / 'gain.sp.log'}")
-    # the gain bench's own post-processing
-    result = run([sys.executable, "-m", "mixmeas", "gain", str(folder / "gain.txt"), "--rf", "v(rf_p),v(rf_n)",
-                  "--if", "v(if_p),v(if_n)", "--start", f"{GAIN_START:g}", "--stop", f"{GAIN_STOP:g}",
-                  "--baseline", str(GAIN_BASELINE)], ROOT,
-                 folder / "mixmeas.log")
+    words = [word.replace("$SIGNOFF_DIR", str(folder)) for word in post]
+    result = run([sys.executable, "-m", "mixmeas", *words], ROOT, folder / "mixmeas.log")
     match = re.search(r"^gain_db = (\S+)$", result.stdout, re.MULTILINE)
     if result.returncode != 0 or not match:
         raise MeasureError(f"mixmeas gain failed on the transistor deck; see {folder / 'mixmeas.log'}")
@@ -428,7 +440,7 @@ def transistor_gain(folder, process):
 
 
 # MODEL
-def run_model(folder, parameters):
+def run_model(folder, parameters, window):
     plusargs = [f"+{name}={value:.8g}" for name, value in parameters.items()]
     (folder / "model.plusargs").write_text("\n".join(plusargs) + "\n")
     build = run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", "mixer_model_run_tb", "-o",
@@ -436,13 +448,14 @@ def run_model(folder, parameters):
                 folder / "iverilog.log")
     if build.returncode != 0:
         raise MeasureError(f"iverilog failed on the model; see {folder / 'iverilog.log'}")
-    window = [f"+record_s={GAIN_START / 2:g}", f"+stop_s={GAIN_STOP:g}"]
-    simulation = run(["vvp", "-n", "model.vvp", *plusargs, *window, "+out=model.txt"], folder, folder / "vvp.log")
+    start, stop = window.start, window.stop
+    span = [f"+record_s={start / 2:g}", f"+stop_s={stop:g}"]
+    simulation = run(["vvp", "-n", "model.vvp", *plusargs, *span, "+out=model.txt"], folder, folder / "vvp.log")
     if simulation.returncode != 0 or "$finish called" not in simulation.stdout + simulation.stderr:
         raise MeasureError(f"the model run did not finish; see {folder / 'vvp.log'}")
     table = read_table(folder / "model.txt", ["rf", "if_out"])
-    return conversion_gain_db(table["time"].real, table["rf"].real, table["if_out"].real, F_RF, F_IF, GAIN_START,
-                              GAIN_STOP, baseline=GAIN_BASELINE)
+    return conversion_gain_db(table["time"].real, table["rf"].real, table["if_out"].real, F_RF, F_IF, start, stop,
+                              baseline=window.baseline)
 
 
 def main():
@@ -455,6 +468,7 @@ def main():
 
     # The transistor gain deck and the noise estimate are the longest runs, so they start first and run beside
     # the block runs.
+    post, window = gain_post()
     transistors = gain_deck(folder, header, netlist)
     noise = start_noise(folder)
     try:
@@ -488,8 +502,8 @@ def main():
         "dac_half_v": trim["half_v"],
         "bias_tau_s": start / math.log(1 / START_TOLERANCE),
     }
-    model_db = run_model(folder, parameters)
-    transistor_db = transistor_gain(folder, transistors)
+    model_db = run_model(folder, parameters, window)
+    transistor_db = transistor_gain(folder, transistors, post)
 
     note("model against the transistor gain deck (benches/gain.sp, reset state, -30 dBm at 915 MHz) at this corner")
     print(f"gain_error_db = {abs(model_db - transistor_db):.4f}")

@@ -86,8 +86,9 @@ Agreement with the transistors
 
 At each corner the bench runs the model in Icarus with the gain bench's stimulus (tb/mixer_model_run_tb.sv: a
 -30 dBm tone at 915 MHz, the 905 MHz LO, logic in reset), and also runs the transistor gain deck benches/gain.sp
-through the same header and netlist, measured with the gain bench's own ``python3 -m mixmeas gain``. Both take the
-tone over 0.3 to 0.5 us with a cubic drift fitted out of the IF. The figure gain_error_db is the absolute difference, held to 0.5 dB by the row
+through the same header and netlist, measured with the gain bench's own post-processing, read from
+signoff/mixer.toml. The model run takes the same window and drift fit from it (at present 0.3 to 0.5 us with a
+cubic fitted out of the IF). The figure gain_error_db is the absolute difference, held to 0.5 dB by the row
 model_gain. Each row below compares the model with the extracted core netlist that signoff/mixer.toml simulates,
 from the model bench of the clean-clone ``.ci/run`` at commit a162613.
 

@@ -1,6 +1,7 @@
 import numpy as np
 
 from . import MeasureError
+from .spectrum import check_trace
 
 TAU_GRID = 400
 
@@ -35,10 +36,7 @@ def offset_after_ready(t, v_if_diff, t_ready, skip=0.1e-6, min_hold=1.5e-6):
     the largest magnitude of the waveform and of that settled value. A time constant longer than the hold
     leaves the settled value unknown, which is an error.
     """
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v_if_diff, dtype=float)
-    if t.shape != v.shape or t.size < 2:
-        raise MeasureError("time and IF columns differ in length or hold no data")
+    t, v = check_trace(t, v_if_diff)
     if not np.all(np.isfinite(v)):
         raise MeasureError("the IF holds values that are not finite")
     if t_ready is None:
