@@ -5,6 +5,7 @@ core_gm: conversion transconductance of the mixer core at 915 MHz, quad held
 .include $ROOT/build/netlist/lo_input.spice
 .include $ROOT/build/netlist/core_tail.spice
 .include $ROOT/build/netlist/if_filter.spice
+.include $ROOT/benches/ports.sp
 
 vcc vcc 0 {vdd}
 vpd pd 0 0
@@ -25,12 +26,8 @@ xwl_tail ntail 0 wl_core_tail
 xwl_filter op on 0 wl_if_filter
 
 * RF from 50 ohm per pin, LO pins at DC through 50 ohm
-vrfp srfp 0 dc 0 ac 1
-vrfn srfn 0 dc 0 ac 1 180
-rsp srfp rf_p 50
-rsn srfn rf_n 50
-rlp lo_p 0 50
-rln lo_n 0 50
+xsource rf_p rf_n rf_source acm=1
+xlo_port lo_p lo_n port_quiet
 
 * quad held with Q3/Q6 on: 160 uA through the 1.9 kohm base resistors puts the LO bases 0.3 V apart
 iqp 0 qp dc 160u
@@ -43,8 +40,8 @@ itn 0 on dc 0 ac 0
 .control
 ac lin 1 915meg 915meg
 let transfer = (v(op) - v(on)) / (v(bp) - v(bn))
-alter vrfp ac = 0
-alter vrfn ac = 0
+alter v.xsource.vp1 ac = 0
+alter v.xsource.vn1 ac = 0
 alter itp ac = 1
 alter itn ac = -1
 ac lin 1 915meg 915meg

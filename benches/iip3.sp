@@ -1,31 +1,16 @@
-iip3: two-tone transient at 915 and 917 MHz, logic held in reset
+* iip3: two-tone transient at 915 and 917 MHz, logic held in reset
 .include $ROOT/spice/mixer.sp
+.include $ROOT/benches/reset_ties.sp
+.include $ROOT/benches/ports.sp
 
 vcc vcc 0 {vdd}
 vpd pd 0 0
-vrst rst_n 0 0
-vclk clkin 0 pulse(0 {vdd} 0 1n 1n 24n 50n)
-rclk clkin clk 50
-xdut vcc 0 rf_p rf_n lo_p lo_n if_p if_n pd clk rst_n ready mixer
+xdut vcc 0 rf_p rf_n lo_p lo_n if_p if_n pd mixer_reset
 
-* RF: two tones of -25 dBm available each, 50 ohm per pin
-vrfp1 srfp1 0 sin(0 25.15m 915meg)
-vrfp2 srfp srfp1 sin(0 25.15m 917meg)
-vrfn1 srfn1 0 sin(0 -25.15m 915meg)
-vrfn2 srfn srfn1 sin(0 -25.15m 917meg)
-rsp srfp rf_p 50
-rsn srfn rf_n 50
-
-* LO: 905 MHz, 0.4 Vpp open circuit per pin, flat tops and 110 ps edges (10 to 90%)
-* A smooth source has no breakpoints, which keeps the time step at the bound set below.
-blop slop 0 v = 0.2 * tanh(3.5 * sin(2 * pi * 905meg * time))
-blon slon 0 v = -0.2 * tanh(3.5 * sin(2 * pi * 905meg * time))
-rlp slop lo_p 50
-rln slon lo_n 50
-
-* IF load
-rl if_p if_n 10k
-cl if_p if_n 1p
+* RF: two tones of -25 dBm available each
+xrf rf_p rf_n rf_source emf=25.15m emf2=25.15m
+xlo lo_p lo_n lo_source
+xload if_p if_n if_load
 
 * IM3 lies 45 to 60 dB under the tones, so the tolerance is tighter than the other benches'.
 .options reltol=1e-4

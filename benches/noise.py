@@ -19,42 +19,39 @@ from mixmeas.rawfile import read_raw
 F_LO = 905e6
 F_IF = 10e6
 HARMONICS = (1, 3, 5, 7)
-HOLD = 160e-6
+HOLD = 160e-6  # trial hold current, scaled to the LO crest
 LO_EMF = 0.2  # peak per pin, open circuit
 PHASES = 64
 
-# held quad: 160 uA through the 1.9 kohm base resistors puts the LO bases 0.3 V apart
+# The quad is held with Q3/Q6 on by DC currents through the base resistors, at the crest that the LO delivers
+# between the bases.
 CIRCUIT = """
 vcc vcc 0 {vdd}
 vpd pd 0 0
-xdut vcc 0 rf_p rf_n lo_p lo_n if_p if_n pd
-+ trim0 trim1 trim2 trim3 trim4 half fast_settle cal_en comp_en strobe comp mixer_analog
-xties vcc 0 trim0 trim1 trim2 trim3 trim4 half fast_settle cal_en comp_en strobe comp reset_ties
-vrfp srfp 0 dc 0 ac 1
-vrfn srfn 0 dc 0 ac 1 180
-rsp srfp rf_p 50
-rsn srfn rf_n 50
-rlp lo_p 0 50
-rln lo_n 0 50
-rl if_p if_n 10k
-cl if_p if_n 1p
-iqp 0 xdut.qp dc {hold}
-iqn xdut.qn 0 dc {hold}
-itp 0 xdut.op dc 0 ac 1
-itn 0 xdut.on dc 0 ac 1 180
+xdut vcc 0 rf_p rf_n lo_p lo_n if_p if_n pd mixer_reset
+xsource rf_p rf_n rf_source acm=1
+xlo_port lo_p lo_n port_quiet
+xload if_p if_n if_load
+iqp 0 xdut.xanalog.qp dc {hold}
+iqn xdut.xanalog.qn 0 dc {hold}
+itp 0 xdut.xanalog.op dc 0 ac 1
+itn 0 xdut.xanalog.on dc 0 ac 1 180
+"""
+RF_OFF = """alter v.xsource.vp1 ac = 0
+alter v.xsource.vn1 ac = 0
 """
 
 CORE_CONTROL = """
 .control
 set filetype=ascii
-noise v(xdut.op, xdut.on) vrfp dec 200 500meg 7g 1
+op
+write held_op.raw v(xdut.xanalog.qp, xdut.xanalog.qn)
+noise v(xdut.xanalog.op, xdut.xanalog.on) v.xsource.vp1 dec 200 500meg 7g 1
 setplot noise1
 write core_noise.raw
-alter vrfp ac = 0
-alter vrfn ac = 0
-ac dec 200 500meg 7g
-write core_z.raw v(xdut.op, xdut.on)
-noise v(xdut.x, xdut.y) vrfp lin 2 {f3} {f5} 1
+""" + RF_OFF + """ac dec 200 500meg 7g
+write core_z.raw v(xdut.xanalog.op, xdut.xanalog.on)
+noise v(xdut.xanalog.x, xdut.xanalog.y) v.xsource.vp1 lin 2 {f3} {f5} 1
 setplot noise3
 write quad_noise.raw
 .endc
@@ -63,12 +60,10 @@ write quad_noise.raw
 IF_CONTROL = """
 .control
 set filetype=ascii
-noise v(if_p, if_n) vrfp lin 1 {fif} {fif} 1
+noise v(if_p, if_n) v.xsource.vp1 lin 1 {fif} {fif} 1
 setplot noise1
 write if_noise.raw
-alter vrfp ac = 0
-alter vrfn ac = 0
-ac lin 1 {fif} {fif}
+""" + RF_OFF + """ac lin 1 {fif} {fif}
 write if_z.raw v(if_p, if_n)
 .endc
 """
@@ -76,46 +71,40 @@ write if_z.raw v(if_p, if_n)
 # FROZEN PHASE
 # The LO pins are driven from 50 ohm sources for the transfer to the quad bases, then the quad is held by DC
 # currents at each LO level in turn and its noise and the LO port's are read at the IF pins.
-LO_SOURCES = """
-vlop slop 0 dc 0 ac 1
-vlon slon 0 dc 0 ac 1 180
-rlp slop lo_p 50
-rln slon lo_n 50
-"""
+LO_QUIET = "xlo_port lo_p lo_n port_quiet\n"
+LO_SOURCES = "xlo_port lo_p lo_n rf_source acm=1\n"
 TRANSFER_CONTROL = """
 .control
 set filetype=ascii
 op
-write hold_op.raw v(xdut.qp, xdut.qn)
-alter vrfp ac = 0
-alter vrfn ac = 0
-ac lin 1 {flo} {flo}
-write lo_transfer.raw v(xdut.qp, xdut.qn)
+write hold_op.raw v(xdut.xanalog.qp, xdut.xanalog.qn)
+""" + RF_OFF + """ac lin 1 {flo} {flo}
+write lo_transfer.raw v(xdut.xanalog.qp, xdut.xanalog.qn)
 .endc
 """
 FROZEN_STEP = """alter iqp dc = {current}
 alter iqn dc = {current}
-noise v(if_p, if_n) vrfp lin 1 {fif} {fif} 1
+noise v(if_p, if_n) v.xsource.vp1 lin 1 {fif} {fif} 1
 write frozen_{index}.raw
 """
-LO_PORT = (".xlo.", "rlp", "rln")
+LO_PORT = (".xlo.", ".xlo_port.")
 
 # CONTRIBUTION GROUPS
 # Device paths are matched in order, and the first group that matches takes the device.
 CORE_GROUPS = [
-    ("source", ("rsp", "rsn")),
+    ("source", (".xsource.",)),
     ("termination", (".xrf.",)),
     ("pair", ()),
     ("quad", ()),
     ("pair_tails", (".xtail.xm1", ".xtail.xm2")),
     ("quad_tails", (".xtail.xm3", ".xtail.xm4")),
     ("pair_loads", (".xtail.xr1", ".xtail.xr2")),
-    ("lo_input", (".xlo.", "rlp", "rln")),
+    ("lo_input", LO_PORT),
     ("bias", (".xbias.",)),
 ]
 # Each device counts in one run only: the core's near the LO harmonics, the IF chain's at the IF.
-CORE_DEVICES = (".xrf.", ".xcore.", ".xtail.", ".xlo.", ".xbias.", "rsp", "rsn", "rlp", "rln")
-IF_DEVICES = (".xfilter.", ".xpost.", ".xdac.", ".xcomp.", "rl")
+CORE_DEVICES = (".xrf.", ".xcore.", ".xtail.", ".xlo.", ".xbias.", ".xsource.", ".xlo_port.")
+IF_DEVICES = (".xfilter.", ".xpost.", ".xdac.", ".xcomp.", ".xties.", ".xload.")
 BASE_SHOT = (".xpost.xq7_", ".xpost.xq8_")
 IF_GROUPS = [
     ("if_loads", (".xfilter.",)),
@@ -123,7 +112,7 @@ IF_GROUPS = [
     ("post_amp", (".xpost.",)),
     ("trim_dac", (".xdac.",)),
     ("comparator", (".xcomp.",)),
-    ("load", ("rl",)),
+    ("load", (".xload.",)),
 ]
 
 
@@ -142,6 +131,7 @@ def main():
     netlist = os.environ["SIGNOFF_NETLIST"]
     top = Path.cwd() / "spice" / "mixer.sp"
     ties = Path.cwd() / "benches" / "reset_ties.sp"
+    ports = Path.cwd() / "benches" / "ports.sp"
     vdd = float(os.environ["SIGNOFF_VDD"])
 
     # The core's devices are found by their bases, because an extracted core renumbers them.
@@ -153,22 +143,31 @@ def main():
             raise MeasureError(f"the mixer core has {len(keys)} {role} devices")
     core_groups = [(name, core_devices.get(name, keys)) for name, keys in CORE_GROUPS]
     frozen_devices = core_devices["quad"] + LO_PORT
-    base = (f"* noise bench\n.include {header}\n.include {netlist}\n.include {top}\n.include {ties}\n"
-            + CIRCUIT.replace("{vdd}", f"{vdd}").replace("{hold}", f"{HOLD:g}"))
-    run_deck("core.sp", base + CORE_CONTROL.format(f3=3 * F_LO, f5=5 * F_LO) + ".end\n", folder)
-    run_deck("if.sp", base + IF_CONTROL.format(fif=F_IF) + ".end\n", folder)
-
-    # LO levels at the quad bases, held one at a time by currents scaled from the hold's own drop
-    frozen_base = base.replace("rlp lo_p 0 50\nrln lo_n 0 50\n", LO_SOURCES)
+    base = (f"* noise bench\n.include {header}\n.include {netlist}\n.include {top}\n.include {ties}\n.include {ports}\n"
+            + CIRCUIT.replace("{vdd}", f"{vdd}"))
+    frozen_base = base.replace(LO_QUIET, LO_SOURCES)
     if frozen_base == base:
-        raise MeasureError("the LO source lines of the noise circuit were not found")
-    run_deck("transfer.sp", frozen_base + TRANSFER_CONTROL.format(flo=F_LO) + ".end\n", folder)
-    hold_drop = float(read_raw(folder / "hold_op.raw")["v(xdut.qp,xdut.qn)"][0].real)
-    lo_gain = abs(read_raw(folder / "lo_transfer.raw")["v(xdut.qp,xdut.qn)"][0]) / 2
-    levels, weights = lo_phase_levels(2 * LO_EMF * lo_gain, PHASES)
+        raise MeasureError("the LO port line of the noise circuit was not found")
+
+    # LO crest between the quad bases, and the hold current that puts it there
+    run_deck("transfer.sp", frozen_base.replace("{hold}", f"{HOLD:g}") + TRANSFER_CONTROL.format(flo=F_LO)
+             + ".end\n", folder)
+    hold_drop = float(read_raw(folder / "hold_op.raw")["v(xdut.xanalog.qp,xdut.xanalog.qn)"][0].real)
+    lo_gain = abs(read_raw(folder / "lo_transfer.raw")["v(xdut.xanalog.qp,xdut.xanalog.qn)"][0]) / 2
+    crest = 2 * LO_EMF * lo_gain
+    hold = HOLD * crest / hold_drop
+
+    held = base.replace("{hold}", f"{hold:.6g}")
+    run_deck("core.sp", held + CORE_CONTROL.format(f3=3 * F_LO, f5=5 * F_LO) + ".end\n", folder)
+    run_deck("if.sp", held + IF_CONTROL.format(fif=F_IF) + ".end\n", folder)
+    held_drop = float(read_raw(folder / "held_op.raw")["v(xdut.xanalog.qp,xdut.xanalog.qn)"][0].real)
+
+    # LO levels at the quad bases, held one at a time by currents scaled from the trial hold's drop
+    levels, weights = lo_phase_levels(crest, PHASES)
     steps = "".join(FROZEN_STEP.format(current=HOLD * level / hold_drop, fif=F_IF, index=index)
                     for index, level in enumerate(levels))
-    run_deck("frozen.sp", frozen_base + ".control\nset filetype=ascii\n" + steps + ".endc\n.end\n", folder)
+    run_deck("frozen.sp", frozen_base.replace("{hold}", f"{HOLD:g}") + ".control\nset filetype=ascii\n" + steps
+             + ".endc\n.end\n", folder)
     frozen_psd = []
     for index in range(PHASES):
         plot = read_raw(folder / f"frozen_{index}.raw")
@@ -186,7 +185,7 @@ def main():
 
     # core output noise as a current: divide by the load impedance seen at the quad collectors
     freq = core["frequency"].real
-    z_core = abs(core_z["v(xdut.op,xdut.on)"])
+    z_core = abs(core_z["v(xdut.xanalog.op,xdut.xanalog.on)"])
     if len(z_core) != len(freq):
         raise MeasureError("noise and impedance sweeps differ in length")
     core_parts = group_contributions(core, core_groups, skip=IF_DEVICES)
@@ -209,8 +208,8 @@ def main():
     for k, factor in result["conversion"].items():
         print(f"conversion_c{k} = {factor:.5f}")
     print(f"if_transimpedance_ohm = {z_if:.2f}")
-    print(f"lo_base_swing_v = {2 * LO_EMF * lo_gain:.4f}")
-    print(f"hold_drop_v = {hold_drop:.4f}")
+    print(f"lo_base_swing_v = {crest:.4f}")
+    print(f"hold_drop_v = {held_drop:.4f}")
     onoise = quad["onoise_spectrum"].real
     print(f"quad_noise_3lo_nv = {onoise[0] * 1e9:.4f}")
     print(f"quad_noise_5lo_nv = {onoise[1] * 1e9:.4f}")

@@ -1,5 +1,6 @@
 offset: IF offset before and after calibration, core held at its bias with the LO pins at DC
 .include $ROOT/spice/mixer.sp
+.include $ROOT/benches/ports.sp
 
 vcc vcc 0 {vdd}
 vpd spd 0 pwl(0 {vdd} 0.2u {vdd} 0.201u 0)
@@ -11,14 +12,9 @@ rclk sclk clk 50
 xdut vcc 0 rf_p rf_n lo_p lo_n if_p if_n pd clk rst_n ready mixer
 
 * RF and LO sources quiet
-rsp rf_p 0 50
-rsn rf_n 0 50
-rlp lo_p 0 50
-rln lo_n 0 50
-
-* IF load
-rl if_p if_n 10k
-cl if_p if_n 1p
+xrf rf_p rf_n port_quiet
+xlo lo_p lo_n port_quiet
+xload if_p if_n if_load
 
 .options reltol=1e-3
 

@@ -1,6 +1,7 @@
 powerdown: supply current and npn collector-emitter voltages asleep, clock running, logic at transistor level
 .include $ROOT/spice/mixer.sp
 .include $ROOT/build/flow/cal_fsm_routed.spice
+.include $ROOT/benches/ports.sp
 
 * Power-on with pd and rst_n tied high, so that the state asleep comes from a supply ramp and not from the
 * operating-point solver, which can leave latches balanced.
@@ -13,12 +14,9 @@ vclk sclk 0 pulse(0 {vdd} 0.31u 1n 1n 24n 50n)
 rclk sclk clk 50
 xdut vcc 0 rf_p rf_n lo_p lo_n if_p if_n pd clk rst_n ready mixer_routed
 
-rsp rf_p 0 50
-rsn rf_n 0 50
-rlp lo_p 0 50
-rln lo_n 0 50
-rl if_p if_n 10k
-cl if_p if_n 1p
+xrf rf_p rf_n port_quiet
+xlo lo_p lo_n port_quiet
+xload if_p if_n if_load
 
 .control
 set wr_singlescale

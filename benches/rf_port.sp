@@ -1,22 +1,15 @@
 rf_port: RF input impedance from 0.1 to 6 GHz, differential and common mode
 .include $ROOT/spice/mixer.sp
 .include $ROOT/benches/reset_ties.sp
+.include $ROOT/benches/ports.sp
 
 vcc vcc 0 {vdd}
 vpd pd 0 0
-xdut vcc 0 rf_p rf_n lo_p lo_n if_p if_n pd
-+ trim0 trim1 trim2 trim3 trim4 half fast_settle cal_en comp_en strobe comp mixer_analog
-
-* reset state of the logic: trim code 16, calibration off
-xties vcc 0 trim0 trim1 trim2 trim3 trim4 half fast_settle cal_en comp_en strobe comp reset_ties
+xdut vcc 0 rf_p rf_n lo_p lo_n if_p if_n pd mixer_reset
 
 * LO source impedance at DC
-rlp lo_p 0 50
-rln lo_n 0 50
-
-* IF load
-rl if_p if_n 10k
-cl if_p if_n 1p
+xlo lo_p lo_n port_quiet
+xload if_p if_n if_load
 
 vp rf_p 0 dc 0 ac 1
 vn rf_n 0 dc 0 ac 1 180

@@ -24,15 +24,10 @@ iinj8 0 j8 dc 0 ac 0 180"""
 CIRCUIT = """
 vcc vcc 0 {vdd}
 vpd pd 0 0
-xdut vcc 0 rf_p rf_n lo_p lo_n if_p if_n pd
-+ trim0 trim1 trim2 trim3 trim4 half fast_settle cal_en comp_en strobe comp mixer_analog
-xties vcc 0 trim0 trim1 trim2 trim3 trim4 half fast_settle cal_en comp_en strobe comp reset_ties
-rsp rf_p 0 50
-rsn rf_n 0 50
-rlp lo_p 0 50
-rln lo_n 0 50
-rl if_p if_n 10k
-cl if_p if_n 1p
+xdut vcc 0 rf_p rf_n lo_p lo_n if_p if_n pd mixer_reset
+xrf rf_p rf_n port_quiet
+xlo lo_p lo_n port_quiet
+xload if_p if_n if_load
 
 * BIAS LOOP
 * A second bias cell with the macro's loads, its loop opened at the M6 gates in the same way.
@@ -48,16 +43,16 @@ iinj 0 junction dc 0 ac 0
 CONTROL = """
 .control
 ac dec 100 10k 20g
-let tv_post = -(v(xdut.xpost.fb7) - v(xdut.xpost.fb8)) / (v(xdut.xpost.j7) - v(xdut.xpost.j8))
+let tv_post = -(v(xdut.xanalog.xpost.fb7) - v(xdut.xanalog.xpost.fb8)) / (v(xdut.xanalog.xpost.j7) - v(xdut.xanalog.xpost.j8))
 let tv_bias = -v(sense) / v(junction)
-alter @v.xdut.xpost.vinj7[acmag] = 0
-alter @v.xdut.xpost.vinj8[acmag] = 0
-alter @i.xdut.xpost.iinj7[acmag] = 0.5
-alter @i.xdut.xpost.iinj8[acmag] = 0.5
+alter @v.xdut.xanalog.xpost.vinj7[acmag] = 0
+alter @v.xdut.xanalog.xpost.vinj8[acmag] = 0
+alter @i.xdut.xanalog.xpost.iinj7[acmag] = 0.5
+alter @i.xdut.xanalog.xpost.iinj8[acmag] = 0.5
 alter vinj acmag = 0
 alter iinj acmag = 1
 ac dec 100 10k 20g
-let ti_post = (i(v.xdut.xpost.vinj7) - i(v.xdut.xpost.vinj8)) / (i(v.xdut.xpost.vsense7) - i(v.xdut.xpost.vsense8))
+let ti_post = (i(v.xdut.xanalog.xpost.vinj7) - i(v.xdut.xanalog.xpost.vinj8)) / (i(v.xdut.xanalog.xpost.vsense7) - i(v.xdut.xanalog.xpost.vsense8))
 let ti_bias = i(vinj) / i(vsense)
 let tpost = (ac1.tv_post * ti_post - 1) / (ac1.tv_post + ti_post + 2)
 let tbias = (ac1.tv_bias * ti_bias - 1) / (ac1.tv_bias + ti_bias + 2)
@@ -102,7 +97,7 @@ def main():
     (folder / "cells_open.spice").write_text(netlist)
     deck = (f"* stability bench\n.include {os.environ['SIGNOFF_HEADER']}\n.include {folder / 'cells_open.spice'}\n"
             f".include {root / 'spice' / 'mixer.sp'}\n.include {root / 'benches' / 'reset_ties.sp'}\n"
-            f".include {root / 'benches' / 'bias_loads.sp'}\n"
+            f".include {root / 'benches' / 'ports.sp'}\n.include {root / 'benches' / 'bias_loads.sp'}\n"
             + CIRCUIT.replace("{vdd}", os.environ["SIGNOFF_VDD"]) + CONTROL + ".end\n")
     (folder / "stability.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "stability.sp"], cwd=folder, capture_output=True, text=True)

@@ -1,5 +1,6 @@
 wake: whole macro from power-down, calibration with the LO running, RF tone from ready
 .include $ROOT/spice/mixer.sp
+.include $ROOT/benches/ports.sp
 
 * Power-on with pd high, then pd falls at 0.2 us. The state asleep comes from the supply ramp, not from the
 * operating-point solver.
@@ -13,21 +14,9 @@ rclk sclk clk 50
 xdut vcc 0 rf_p rf_n lo_p lo_n if_p if_n pd clk rst_n ready mixer
 
 * RF: -30 dBm available, switched on by ready
-brfp srfp 0 v = (v(ready) > {vdd} / 2 ? 14.14m * sin(2 * pi * 915meg * time) : 0)
-brfn srfn 0 v = -v(srfp)
-rsp srfp rf_p 50
-rsn srfn rf_n 50
-
-* LO: 905 MHz, 0.4 Vpp open circuit per pin, flat tops and 110 ps edges (10 to 90%)
-* A smooth source has no breakpoints, which keeps the time step at the bound set below.
-blop slop 0 v = 0.2 * tanh(3.5 * sin(2 * pi * 905meg * time))
-blon slon 0 v = -0.2 * tanh(3.5 * sin(2 * pi * 905meg * time))
-rlp slop lo_p 50
-rln slon lo_n 50
-
-* IF load
-rl if_p if_n 10k
-cl if_p if_n 1p
+xrf rf_p rf_n ready rf_gated emf=14.14m
+xlo lo_p lo_n lo_source
+xload if_p if_n if_load
 
 * This long run needs no more accuracy than the gain within 1 dB.
 .options reltol=1e-3

@@ -3,7 +3,7 @@ import sys
 
 from . import MeasureError
 from .flowreport import flow_figures
-from .gain import conversion_gain_db
+from .gain import DRIFT_ORDER, WINDOW_START, conversion_gain_db
 from .netlist import npn_devices, vce_columns
 from .offset import offset_after_ready
 from .iip3 import two_tone
@@ -51,7 +51,7 @@ def run_gain(args):
         raise MeasureError("--supply needs --vdd")
     supply = [args.supply, None if _is_float(args.vdd) else args.vdd] if args.supply else []
     table, t = load(args.file, args.rf, args.if_, *supply)
-    stop = args.stop if args.stop is not None else args.start + 1e-6
+    stop = args.stop if args.stop is not None else float(t[-1])
     figure("gain_db", conversion_gain_db(t, signal(table, args.rf), signal(table, args.if_),
                                          args.f_rf, args.f_if, args.start, stop, baseline=args.baseline))
     if args.supply:
@@ -139,11 +139,12 @@ def parser():
     gain.add_argument("--if", dest="if_", required=True, help="IF pins, NAME or P,N")
     gain.add_argument("--f-rf", type=float, default=915e6)
     gain.add_argument("--f-if", type=float, default=10e6)
-    gain.add_argument("--start", type=float, required=True)
-    gain.add_argument("--stop", type=float, help="default: start + 1 us")
+    gain.add_argument("--start", type=float, default=WINDOW_START)
+    gain.add_argument("--stop", type=float, help="default: the end of the run")
     gain.add_argument("--supply", help="branch current of the supply source")
     gain.add_argument("--vdd", help="supply voltage, a number or a column")
-    gain.add_argument("--baseline", type=int, help="order of a drift polynomial removed from the IF output")
+    gain.add_argument("--baseline", type=int, default=DRIFT_ORDER,
+                      help="order of a drift polynomial removed from the IF output")
     gain.set_defaults(run=run_gain)
 
     iip3 = commands.add_parser("iip3", help="two-tone IIP3")

@@ -3,6 +3,12 @@ import math
 from . import MeasureError
 from .spectrum import amplitude, remove_baseline
 
+# GAIN BENCH WINDOW
+# The gain is read from 0.3 us to the end of the run, once the post-amplifier's settling drift has been fitted out
+# of the IF by a cubic.
+WINDOW_START = 0.3e-6
+DRIFT_ORDER = 3
+
 
 def conversion_gain_db(t, v_rf_diff, v_if_diff, f_rf, f_if, t_start, t_stop, baseline=None, **options):
     """Voltage gain from the RF tone at the RF pins to the IF tone at the IF pins.

@@ -55,6 +55,17 @@ def test_gain_and_power(gain_table):
     assert figures["power_mw"] == pytest.approx(6.9, rel=1e-4)
 
 
+def test_gain_default_window(tmp_path):
+    # IF three times the RF from 0.3 us on and ten times before it, with a slow drift on top
+    t = uneven_time(0.5e-6, 20e-12)
+    rf = 0.01 * np.cos(2 * np.pi * 915e6 * t)
+    out = np.where(t < 0.3e-6, 0.1, 0.03) * np.cos(2 * np.pi * 10e6 * t) + 0.02 * (t / 0.5e-6) ** 2
+    path = write_table(tmp_path / "gain.txt", {"time": t, "v(rf)": rf, "v(if)": out})
+    done, figures = run("gain", path, "--rf", "v(rf)", "--if", "v(if)")
+    assert done.returncode == 0, done.stderr
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(3), abs=0.02)
+
+
 def test_iip3(tmp_path):
     t = uneven_time(1.5e-6, 10e-12)
     rf = 0.05 * np.cos(2 * np.pi * 915e6 * t) + 0.05 * np.cos(2 * np.pi * 917e6 * t)
