@@ -46,10 +46,12 @@ set quad_up {x y op on}
 set quad_down {lo_p lo_n}
 
 # Strap order of the left side. The right side takes the mirror net at the mirror place, so that
-# the cross-coupling between neighbouring straps is the same for both halves.
+# the cross-coupling between neighbouring straps is the same for both halves. The LO lines keep
+# their places on both sides: the quad's halves swap x with y and op with on but share lo_p and
+# lo_n, so each LO line then lies beside op on one side and beside on on the other.
 set pair_straps {e1 e2 c1 c2 bp bn}
-set quad_straps {x y op on lo_p lo_n}
-set mirror {e1 e2 e2 e1 c1 c2 c2 c1 bp bn bn bp x y y x op on on op lo_p lo_n lo_n lo_p}
+set quad_straps {x lo_p op on lo_n y}
+set mirror {e1 e2 e2 e1 c1 c2 c2 c1 bp bn bn bp x y y x op on on op lo_p lo_p lo_n lo_n}
 
 # HELPERS
 proc on_grid {value} {
