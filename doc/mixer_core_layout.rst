@@ -33,10 +33,13 @@ whole row:
 - below a row, the two base tracks;
 - below the first row of each array, one more gnd shield.
 
-The tracks end on Metal4 straps at both ends of the array, one strap a net and side. The left side has the order
-e1 e2 c1 c2 bp bn (pair) and x y op on lo_p lo_n (quad). The right side puts the mirror net at the mirror place
-(e2 where the left has e1, and so on), so that C1 and C2, C_X of x and y, and the two plates of C_EE are fed from
-mirror-image straps. The shields are tied to the ring through Via1 and Via2 at both ends.
+The tracks end on Metal4 straps at both ends of the array, one strap a net and side. From the array outwards the
+left side has the order e1 e2 c1 c2 bp bn (pair) and x lo_p op on lo_n y (quad). The right side puts the mirror net
+at the mirror place (e2 where the left has e1, and so on), so that C1 and C2, C_X of x and y, and the two plates of
+C_EE are fed from mirror-image straps. The LO lines are the exception: lo_p and lo_n keep their places on both
+sides. The quad's two halves swap x with y and op with on but share both LO lines, so this is the mirror that
+matches the circuit, and it puts each LO line beside op on one side and beside on on the other. The shields are
+tied to the ring through Via1 and Via2 at both ends.
 
 Odd rows swap the order of the two tracks of each pair (e1/e2, c1/c2, bp/bn, x/y, op/on, lo_p/lo_n), so that over
 the array each line of a pair lies next to each neighbour and each shield equally often. The LO lines therefore
@@ -164,7 +167,7 @@ a second run) per volt between bp and bn.
      - 8.24
      - 8.16
    * - fast_low_supply
-     - 6.86
+     - 6.87
      - 6.72
    * - slow_devices_fast_passives
      - 6.53
@@ -184,8 +187,8 @@ the limit, so a smaller C_EE at that corner is the first thing that would break 
 Wiring capacitance
 ------------------
 
-Extraction adds the following capacitance to each net. The total counts every coupling of the net, and the gnd
-column its part to gnd and the substrate.
+Extraction adds the following capacitance to each net, in the sign-off run of the core at commit 8c407fa. The total
+counts every coupling of the net, and the gnd column its part to gnd and the substrate.
 
 .. list-table:: Extracted wiring capacitance (fF)
    :header-rows: 1
@@ -203,22 +206,71 @@ column its part to gnd and the substrate.
      - 121.9 / 129.5
      - 31.2 / 38.9
    * - x / y
-     - 139.2 / 139.1
-     - 80.3 / 80.2
+     - 137.9 / 137.8
+     - 81.7 / 81.6
    * - op / on
      - 61.7 / 61.6
      - 18.9 / 18.8
    * - lo_p / lo_n
-     - 49.6 / 49.6
-     - 18.0 / 18.0
+     - 50.8 / 51.0
+     - 16.5 / 16.7
 
-The largest couplings are between the two lines of a pair (bp-bn 44 fF, c1-c2 44 fF, e1-e2 49 fF, x-y 22 fF) and
+The largest couplings are between the two lines of a pair (bp-bn 44 fF, c1-c2 44 fF, e1-e2 49 fF, x-y 17 fF) and
 from each collector to the other side's emitter (c1-e2 and c2-e1, 24 fF each). Every term of one half equals its
-mirror within 0.2 fF, except e1 and e2 to gnd. That difference (7.7 fF) is the bottom plate of C_EE and its Metal5
-feed, both on e2, and is part of the schematic's device orientation.
+mirror within 0.2 fF, with lo_p and lo_n as their own mirrors, except e1 and e2 to gnd. That difference (7.7 fF)
+is the bottom plate of C_EE and its Metal5 feed, both on e2, and is part of the schematic's device orientation.
 
-These loads are larger than the estimates that the schematic benches of the macro still use for the core (20 to
-70 fF a net). The macro's benches have not been run with the extracted core yet.
+These loads are larger than the estimates of 20 to 70 fF a net that the macro's benches used for the core before
+it was drawn. The benches now simulate the extracted core instead.
+
+LO-to-IF coupling
+-----------------
+
+Any difference between the couplings of an LO line to op and to on reaches the IF outputs as LO feedthrough. We
+read it from the extracted netlist that the sign-off run of the core writes:
+
+.. code-block:: none
+
+   signoff run signoff/mixer_core.toml -j 1
+   python3 scripts/lo_coupling.py build/signoff/mixer_core/netlists/mixer_core.spice
+
+The script sums the capacitors between each LO line and each output. The differential coupling is
+(C(lo_p, op) + C(lo_n, on) - C(lo_p, on) - C(lo_n, op)) / 2, the charge put into op less that put into on by 1 V of
+differential LO. Both columns are from the extracted layout (capacitance only).
+
+.. list-table:: LO-to-IF coupling of the extracted core (fF)
+   :header-rows: 1
+
+   * - Coupling
+     - LO straps mirrored (commit 376e2c8)
+     - LO straps in place (commit 8c407fa)
+   * - lo_p-op
+     - 1.36
+     - 4.18
+   * - lo_p-on
+     - 4.15
+     - 4.20
+   * - lo_n-op
+     - 4.11
+     - 4.16
+   * - lo_n-on
+     - 1.36
+     - 4.17
+   * - differential
+     - -2.77
+     - -0.01
+
+With the LO straps mirrored, lo_p lay beside on on the left and lo_n beside op on the right. Each LO line now has
+op beside it on one side and on on the other, so both outputs see it alike. The sum of the four couplings rises
+from 11 to 17 fF, but it is common to op and on. The new order also puts each LO line beside x or y, which raises
+every LO coupling to x and y to 5.3 fF (from 2.5 to 2.7 fF). It lowers x-y from 22.5 to 17.3 fF, lo_p-lo_n from
+20.6 to 15.2 fF and op-y and on-x from 12.9 to 10.0 fF. The couplings of x, y and the LO lines to gnd move by
+1.5 fF at most, every other term by less than 0.2 fF, and the total stays at 869 fF.
+
+The benches barely see the change. We ran ``signoff sim signoff/mixer.toml gain --corner tt`` and the same with the
+rf_port bench at both commits, with the core extracted and every other block from its schematic. The gain went from
+8.737 to 8.741 dB, and the least real part at the RF port stayed at 22.25 ohm. core_gm at tt went from 7.589 to
+7.592 mS in the sign-off runs of the core.
 
 Design failures met
 -------------------
@@ -235,6 +287,7 @@ Design failures met
   against c2-e1 17 fF, and op-y against on-x. Neighbouring straps and the rows' outer tracks were the cause. The
   mirrored strap order, the gnd shields, the swapped tracks of odd rows and equal strap lengths on both sides
   brought every pair within 0.2 fF.
+- Mirroring the LO straps with the rest balanced the halves but not the outputs (see "LO-to-IF coupling" above).
 
 Not done
 --------
