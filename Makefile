@@ -15,10 +15,16 @@ all: build typical
 build: netlists logic flow build/layout/mixer_core.gds
 
 # SCHEMATICS
-# xschem comments out the top cell's .subckt lines; they are restored so that decks can include the file.
 netlists: $(NETLISTS)
 
-build/netlist/%.spice: cells/%.sch
+# xschem takes each cell's port order from its symbol, so the symbols are checked against the schematics first.
+build/symbol_pins.ok: $(wildcard cells/*.sch cells/*.sym) scripts/symbol_pins.py
+	@mkdir -p $(@D)
+	$(PYTHON) scripts/symbol_pins.py cells
+	touch $@
+
+# xschem comments out the top cell's .subckt lines; they are restored so that decks can include the file.
+build/netlist/%.spice: cells/%.sch cells/%.sym build/symbol_pins.ok
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
 	  -o $(abspath $(@D)) --netlist_filename $*.raw.spice $<
