@@ -172,7 +172,7 @@ spiceprefix=X
 Nx=1
 }
 C {lab_pin.sym} -80 0 0 1 {name=l4 lab=gnd}
-T {pair, 4 units at 0.125 mA} -470 100 0 0 0.18 0.18 {}
+T {pair, 4 units at 0.15 mA} -470 100 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} -280 -120 0 0 {name=RC7
 model=rppd
 spiceprefix=X
@@ -182,16 +182,16 @@ body=gnd
 w=4u
 l=7.4u
 }
-T {Rc 498 ohm, 0.25 V at 0.5 mA, sets A0 near 9} -265 -210 0 0 0.18 0.18 {}
+T {Rc 498 ohm, 0.3 V at 0.6 mA, sets A0 near 11} -265 -210 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} -980 50 3 0 {name=CF1
 model=cap_cmim
 spiceprefix=X
 m=1
-w=51.6u
-l=51.6u
+w=63.2u
+l=63.2u
 }
 C {lab_wire.sym} -560 50 0 0 {name=l5 lab=b7}
-T {CF1 4.0 pF, base shot noise and
+T {CF1 6.0 pF, base shot noise and
 base-bias noise fall as 1/CF1^2} -1060 70 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} -760 80 2 0 {name=RB7
 model=rppd
@@ -200,7 +200,7 @@ b=0
 m=1
 body=gnd
 w=0.5u
-l=115u
+l=76.7u
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} -660 80 2 1 {name=M1
 model=sg13_lv_pmos
@@ -212,16 +212,16 @@ l=0.13u
 }
 C {lab_pin.sym} -680 80 0 0 {name=l6 lab=hard_n}
 C {lab_pin.sym} -640 80 0 1 {name=l7 lab=vcc}
-T {weak base bias 60 kohm, HP corner near 0.1 MHz} -860 150 0 0 0.18 0.18 {}
+T {weak base bias 40 kohm, keeps rpi||RB (CF1 + CF3) near 0.27 us} -860 150 0 0 0.18 0.18 {}
 T {M1 hard on in PD and fast_settle, charges the base to vb_pair in 20 ns} -860 170 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} -880 20 0 0 {name=CF3
 model=cap_cmim
 spiceprefix=X
 m=1
-w=51.6u
-l=51.6u
+w=63.2u
+l=63.2u
 }
-T {CF3 4.0 pF, CF1/CF3 = 1 for loop gain and linearity} -1080 -40 0 0 0.18 0.18 {}
+T {CF3 6.0 pF, CF1/CF3 = 1 for loop gain and linearity} -1080 -40 0 0 0.18 0.18 {}
 C {sg13g2_pr/npn13G2.sym} -1140 -110 0 1 {name=Q9
 model=npn13G2
 spiceprefix=X
@@ -257,9 +257,9 @@ C {lab_wire.sym} -1000 -110 0 0 {name=l14 lab=fb7}
 C {sg13g2_pr/sg13_lv_pmos.sym} -700 -90 1 1 {name=SF7
 model=sg13_lv_pmos
 spiceprefix=X
-ng=1
+ng=8
 m=1
-w=4u
+w=40u
 l=0.13u
 }
 C {lab_pin.sym} -700 -70 3 0 {name=l15 lab=cal_en}
@@ -273,7 +273,8 @@ body=gnd
 w=1u
 l=76u
 }
-T {follower input switch, open during calibration} -640 -140 0 0 0.18 0.18 {}
+T {follower input switch, open during calibration, wide so that its
+channel noise stays off the IF pins} -640 -140 0 0 0.18 0.18 {}
 T {20 kohm midpoint, shorted by SF7 in operation} -640 -290 0 0 0.18 0.18 {}
 C {sg13g2_pr/npn13G2.sym} 460 0 0 1 {name=Q8_1
 model=npn13G2
@@ -314,8 +315,8 @@ C {sg13g2_pr/cap_cmim.sym} 980 50 1 1 {name=CF2
 model=cap_cmim
 spiceprefix=X
 m=1
-w=51.6u
-l=51.6u
+w=63.2u
+l=63.2u
 }
 C {lab_wire.sym} 560 50 0 1 {name=l21 lab=b8}
 T {CF2 mirror of CF1} 980 70 0 0 0.18 0.18 {}
@@ -326,7 +327,7 @@ b=0
 m=1
 body=gnd
 w=0.5u
-l=115u
+l=76.7u
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 660 80 2 0 {name=M2
 model=sg13_lv_pmos
@@ -339,14 +340,14 @@ l=0.13u
 C {lab_pin.sym} 800 110 0 1 {name=l22 lab=vb_pair}
 C {lab_pin.sym} 680 80 0 1 {name=l23 lab=hard_n}
 C {lab_pin.sym} 640 80 0 0 {name=l24 lab=vcc}
-T {weak base bias 60 kohm} 730 150 0 0 0.18 0.18 {}
+T {weak base bias 40 kohm} 730 150 0 0 0.18 0.18 {}
 T {M2 mirror of M1} 770 170 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 880 20 0 1 {name=CF4
 model=cap_cmim
 spiceprefix=X
 m=1
-w=51.6u
-l=51.6u
+w=63.2u
+l=63.2u
 }
 T {CF4 mirror of CF3} 970 -40 0 0 0.18 0.18 {}
 C {sg13g2_pr/npn13G2.sym} 1140 -110 0 0 {name=Q10
@@ -385,9 +386,9 @@ C {lab_wire.sym} 1000 -110 0 1 {name=l32 lab=fb8}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -90 3 0 {name=SF8
 model=sg13_lv_pmos
 spiceprefix=X
-ng=1
+ng=8
 m=1
-w=4u
+w=40u
 l=0.13u
 }
 C {lab_pin.sym} 700 -70 1 1 {name=l33 lab=cal_en}
@@ -407,9 +408,9 @@ C {lab_wire.sym} -40 90 0 0 {name=l35 lab=ep}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 160 0 0 {name=M5
 model=sg13_lv_nmos
 spiceprefix=X
-ng=20
+ng=24
 m=1
-w=80u
+w=96u
 l=1u
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 250 0 0 {name=M5F
@@ -425,7 +426,7 @@ C {lab_pin.sym} -40 160 0 0 {name=l37 lab=ntail}
 C {lab_pin.sym} -40 250 0 0 {name=l38 lab=awake}
 C {lab_pin.sym} 0 160 0 1 {name=l39 lab=gnd}
 C {lab_pin.sym} 0 250 0 1 {name=l40 lab=gnd}
-T {pair tail 1 mA, 20 units} 60 140 0 0 0.18 0.18 {}
+T {pair tail 1.2 mA, 24 units, collectors near the IIP3 optimum at slow} 60 140 0 0 0.18 0.18 {}
 T {footer of the pair tail, cuts its leakage asleep} 60 270 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -230 3 0 {name=SB
 model=sg13_lv_pmos
