@@ -3,7 +3,7 @@ import math
 import numpy as np
 
 from . import MeasureError
-from .spectrum import amplitude, check_trace, tone
+from .spectrum import amplitude, check_trace, check_window, tone
 
 BOLTZMANN = 1.380649e-23
 
@@ -76,11 +76,15 @@ def quad_conversion(t, current_diff, drive_current, f_lo, t_start, t_stop):
 
 # TRIM DAC
 def dac_steps(reference_v, bit_v, half_v):
-    """IF change for each trim bit alone and for the half-LSB cell, with the trim range and LSB in volts."""
+    """IF change for each trim bit alone and for the half-LSB cell, with the trim range and LSB in volts.
+
+    The mid code is the top bit alone, so the range is the smaller of the top step (down to code 0) and the sum of
+    the lower steps (up to the full code).
+    """
     values = [float(reference_v), *map(float, bit_v), float(half_v)]
     _finite("DAC levels", *values)
-    if len(bit_v) < 1:
-        raise MeasureError("no trim bit level given")
+    if len(bit_v) < 2:
+        raise MeasureError(f"{len(bit_v)} trim bit levels given, at least 2 needed")
     steps = [value - reference_v for value in bit_v]
     signs = {math.copysign(1, step) for step in steps}
     if any(step == 0 for step in steps) or len(signs) != 1:
@@ -89,8 +93,40 @@ def dac_steps(reference_v, bit_v, half_v):
         "steps_v": steps,
         "half_v": half_v - reference_v,
         "lsb_v": abs(steps[0]),
-        "range_v": sum(abs(step) for step in steps) / 2,
+        "range_v": min(abs(steps[-1]), sum(abs(step) for step in steps[:-1])),
     }
+
+
+# CALIBRATION
+def calibrated_offset(t, if_v, ready, settle_s, hold_s):
+    """Mean IF over hold_s, starting settle_s after the first rise of ready, which must then stay high."""
+    t, if_v = check_trace(t, if_v)
+    _, ready = check_trace(t, ready)
+    high = ready > 0.5
+    rises = np.flatnonzero(high[1:] & ~high[:-1]) + 1
+    if rises.size == 0:
+        raise MeasureError("ready never rises")
+    start = t[rises[0]] + settle_s
+    stop = start + hold_s
+    start, stop = check_window(t, start, stop)
+    inside = (t >= start) & (t <= stop)
+    if not np.all(high[(t >= t[rises[0]]) & (t <= stop)]):
+        raise MeasureError("ready falls again before the end of the reading")
+    if np.count_nonzero(inside) < 2 or not np.all(np.isfinite(if_v[inside])):
+        raise MeasureError("the reading holds too few or unfinished samples")
+    return float(np.mean(if_v[inside]))
+
+
+def worst_residual(offsets_v, lsb_v):
+    """Largest calibrated offset of a set of wake-ups, in volts and in LSBs."""
+    values = [float(value) for value in offsets_v]
+    _finite("calibrated offsets", *values, lsb_v)
+    if not values:
+        raise MeasureError("no calibrated offset given")
+    if not lsb_v > 0:
+        raise MeasureError(f"LSB {lsb_v:g} V is not positive")
+    worst = max(abs(value) for value in values)
+    return worst, worst / lsb_v
 
 
 # START-UP

@@ -4,9 +4,9 @@ import numpy as np
 import pytest
 
 from mixmeas import MeasureError
-from mixmeas.model import (BOLTZMANN, cascade_intercept, dac_steps, differential_transfer, first_order_pole,
-                           high_pass_corner, input_noise_density, intercept_amplitude, pin_dbm, quad_conversion,
-                           settle_time, shelf_gain, two_tone_intercept)
+from mixmeas.model import (BOLTZMANN, calibrated_offset, cascade_intercept, dac_steps, differential_transfer,
+                           first_order_pole, high_pass_corner, input_noise_density, intercept_amplitude, pin_dbm,
+                           quad_conversion, settle_time, shelf_gain, two_tone_intercept, worst_residual)
 
 
 def uneven_time(t_stop, step, seed=3):
@@ -111,7 +111,7 @@ def test_dac_steps():
     assert result["steps_v"] == pytest.approx([-5.2e-3, -10.4e-3, -20.8e-3, -41.6e-3, -83.2e-3])
     assert result["half_v"] == pytest.approx(2.6e-3)
     assert result["lsb_v"] == pytest.approx(5.2e-3)
-    assert result["range_v"] == pytest.approx(80.6e-3)
+    assert result["range_v"] == pytest.approx(78.0e-3)
 
 
 def test_dac_steps_of_mixed_sign_fail():
@@ -198,3 +198,69 @@ def test_input_noise_density():
 def test_input_noise_density_below_zero_db_fails():
     with pytest.raises(MeasureError, match="below 0 dB"):
         input_noise_density(-0.5, 27.0)
+
+
+# TRIM RANGE
+@pytest.mark.parametrize("top, lower, expected", [(-84.3e-3, [-5.3e-3, -10.5e-3, -21e-3, -42e-3], 78.8e-3),
+                                                  (-75e-3, [-5.3e-3, -10.5e-3, -21e-3, -42e-3], 75e-3)])
+def test_trim_range_is_the_smaller_end(top, lower, expected):
+    levels = [0.01 + step for step in [*lower, top]]
+    assert dac_steps(0.01, levels, 0.0126)["range_v"] == pytest.approx(expected)
+
+
+def test_trim_range_of_one_bit_fails():
+    with pytest.raises(MeasureError, match="at least 2"):
+        dac_steps(0.0, [-5e-3], 2e-3)
+
+
+# CALIBRATION
+def wake_trace(level, rise=2e-6, stop=2.5e-6, noise=0.0):
+    t = np.linspace(0, stop, 2501)
+    ready = (t >= rise).astype(float)
+    if_v = np.where(t >= rise, level, 0.08) + noise * np.sin(2 * np.pi * 50e6 * t)
+    return t, if_v, ready
+
+
+def test_calibrated_offset_reads_after_ready():
+    t, if_v, ready = wake_trace(2.7e-3, noise=1e-3)
+    assert calibrated_offset(t, if_v, ready, 0.1e-6, 0.3e-6) == pytest.approx(2.7e-3, abs=1e-5)
+
+
+def test_calibrated_offset_without_ready_fails():
+    t, if_v, _ = wake_trace(2.7e-3)
+    with pytest.raises(MeasureError, match="never rises"):
+        calibrated_offset(t, if_v, np.zeros_like(t), 0.1e-6, 0.3e-6)
+
+
+def test_calibrated_offset_past_the_data_fails():
+    t, if_v, ready = wake_trace(2.7e-3)
+    with pytest.raises(MeasureError, match="not inside"):
+        calibrated_offset(t, if_v, ready, 0.1e-6, 1e-6)
+
+
+def test_calibrated_offset_with_ready_falling_fails():
+    t, if_v, ready = wake_trace(2.7e-3)
+    ready[t > 2.3e-6] = 0
+    with pytest.raises(MeasureError, match="falls again"):
+        calibrated_offset(t, if_v, ready, 0.1e-6, 0.3e-6)
+
+
+def test_calibrated_offset_garbled_fails():
+    t, if_v, ready = wake_trace(2.7e-3)
+    if_v[2300] = np.nan
+    with pytest.raises(MeasureError, match="unfinished"):
+        calibrated_offset(t, if_v, ready, 0.1e-6, 0.3e-6)
+
+
+@pytest.mark.parametrize("offsets", [[1.2e-3, -2.9e-3, 2.6e-3], [2.6e-3, -2.9e-3, 1.2e-3]])
+def test_worst_residual_in_both_orders(offsets):
+    worst, share = worst_residual(offsets, 5.2e-3)
+    assert worst == pytest.approx(2.9e-3)
+    assert share == pytest.approx(2.9 / 5.2)
+
+
+def test_worst_residual_garbled_fails():
+    with pytest.raises(MeasureError, match="finite"):
+        worst_residual([1e-3, float("inf")], 5.2e-3)
+    with pytest.raises(MeasureError, match="no calibrated"):
+        worst_residual([], 5.2e-3)
