@@ -20,13 +20,14 @@ count_of() {
     printf '%s\n' "$values"
 }
 
-# Each bench is compiled and run afresh, so a stale executable can't stand in for a failed compile.
+# Each bench is compiled and run afresh, so a stale executable can't stand in for a failed compile. Both run the
+# model at its typical values.
 run_bench() {
     local top=$1 source=$2
     rm -f "$dir/$top.vvp" "$dir/$top.log"
     "${iverilog_cmd[@]}" -s "$top" -o "$dir/$top.vvp" "$source" "${rtl[@]}" || {
         echo "logic: $top does not compile" >&2; return 1; }
-    vvp -n "$dir/$top.vvp" > "$dir/$top.log" 2>&1 || {
+    vvp -n "$dir/$top.vvp" +typical > "$dir/$top.log" 2>&1 || {
         echo "logic: $top stopped with status $?" >&2
         grep -v -E '= [0-9]' "$dir/$top.log" | tail -n 20 >&2; return 1; }
 }

@@ -3,9 +3,10 @@
 `timescale 1ns / 1ps
 
 module mixer_model #(
-    parameter int WAKE_CLOCKS      = 8,   // passed to cal_fsm
-    parameter int SETTLE_CLOCKS    = 16,
-    parameter int RECONNECT_CLOCKS = 4
+    parameter int    WAKE_CLOCKS        = 8,   // passed to cal_fsm
+    parameter int    SETTLE_CLOCKS      = 16,
+    parameter int    RECONNECT_CLOCKS   = 4,
+    parameter string TESTBENCH_PLUSARGS = ""   // names of the testbench's own plusargs, between spaces
 ) (
     input  logic       pd,       // high = asleep
     input  logic       clk,      // 20 MHz from the system
@@ -22,8 +23,7 @@ module mixer_model #(
 
     // ANALOG PARAMETERS
     // Typical values come from the model bench at tt on the extracted core (signoff sim signoff/mixer.toml model
-    // --corner tt), rounded to four digits.
-    // Each one can be set at time 0 by a plusarg of the same name, for example +gm_s=7.1e-3.
+    // --corner tt), rounded to four digits. They apply only with +typical.
     real gm_s                    = 6.911e-3;       // pair, RF pins to quad collectors with the quad held, A/V
     real quad_conversion         = 0.6525;         // IF current per RF current through the switching quad
     real if_resistance_ohm       = 806.6;          // IF pole, low-frequency transimpedance at the quad collectors
@@ -47,29 +47,75 @@ module mixer_model #(
     real step_s                  = 10e-12;         // time step of the analog part
     int  noise_seed              = 1;
 
+    // PLUSARGS
+    // Every parameter is set at time 0 by a plusarg of its own name (+gm_s=6.9e-3). A parameter without one stops
+    // the run, unless +typical is given, and so does a plusarg that names neither a parameter nor one of
+    // TESTBENCH_PLUSARGS, so a misspelt name can never leave a typical value in place.
+    string known_plusargs = {"typical ", TESTBENCH_PLUSARGS};
+    bit    typical_run;
+
+    function automatic real given(input string name, input real typical);
+        real value;
+        known_plusargs = {known_plusargs, " ", name};
+        if ($value$plusargs({name, "=%g"}, value)) return value;
+        if (!typical_run) $fatal(1, "mixer_model: no +%s=, and no +typical", name);
+        return typical;
+    endfunction
+
+    // True when some name of the list, followed by "=", begins with prefix
+    function automatic bit known_prefix(input string prefix);
+        string names, name;
+        names = {known_plusargs, " "};
+        name  = "";
+        for (int index = 0; index < names.len(); index++)
+            if (names[index] != " ") name = $sformatf("%s%c", name, names[index]);
+            else if (name.len() > 0) begin
+                name = {name, "="};
+                if (prefix.len() <= name.len() && name.substr(0, prefix.len() - 1) == prefix) return 1'b1;
+                name = "";
+            end
+        return 1'b0;
+    endfunction
+
+    // Verilog cannot list the plusargs, so their names are found by growing a prefix one character at a time
+    // while $test$plusargs still matches.
+    task automatic check_plusargs(input string prefix);
+        string longer, rest;
+        for (int code = 33; code < 127; code++) begin
+            longer = $sformatf("%s%c", prefix, code);
+            if ($test$plusargs(longer)) begin
+                if (!known_prefix(longer) && $value$plusargs({longer, "%s"}, rest))
+                    $fatal(1, "mixer_model: unknown plusarg +%s%s", longer, rest);
+                if (code != "=") check_plusargs(longer);
+            end
+        end
+    endtask
+
     initial begin
-        if ($value$plusargs("gm_s=%g", gm_s)) ;
-        if ($value$plusargs("quad_conversion=%g", quad_conversion)) ;
-        if ($value$plusargs("if_resistance_ohm=%g", if_resistance_ohm)) ;
-        if ($value$plusargs("if_pole_hz=%g", if_pole_hz)) ;
-        if ($value$plusargs("post_amp_gain=%g", post_amp_gain)) ;
-        if ($value$plusargs("post_amp_corner_hz=%g", post_amp_corner_hz)) ;
-        if ($value$plusargs("post_amp_hold_corner_hz=%g", post_amp_hold_corner_hz)) ;
-        if ($value$plusargs("iip3_dbm=%g", iip3_dbm)) ;
-        if ($value$plusargs("noise_density_v=%g", noise_density_v)) ;
-        if ($value$plusargs("offset_v=%g", offset_v)) ;
-        if ($value$plusargs("comparator_offset_v=%g", comparator_offset_v)) ;
-        if ($value$plusargs("dac_step0_v=%g", dac_step0_v)) ;
-        if ($value$plusargs("dac_step1_v=%g", dac_step1_v)) ;
-        if ($value$plusargs("dac_step2_v=%g", dac_step2_v)) ;
-        if ($value$plusargs("dac_step3_v=%g", dac_step3_v)) ;
-        if ($value$plusargs("dac_step4_v=%g", dac_step4_v)) ;
-        if ($value$plusargs("dac_half_v=%g", dac_half_v)) ;
-        if ($value$plusargs("bias_tau_s=%g", bias_tau_s)) ;
-        if ($value$plusargs("wake_delay_s=%g", wake_delay_s)) ;
-        if ($value$plusargs("comparator_delay_s=%g", comparator_delay_s)) ;
-        if ($value$plusargs("step_s=%g", step_s)) ;
-        if ($value$plusargs("noise_seed=%d", noise_seed)) ;
+        typical_run             = $test$plusargs("typical=") == 0 && $test$plusargs("typical");
+        gm_s                    = given("gm_s", gm_s);
+        quad_conversion         = given("quad_conversion", quad_conversion);
+        if_resistance_ohm       = given("if_resistance_ohm", if_resistance_ohm);
+        if_pole_hz              = given("if_pole_hz", if_pole_hz);
+        post_amp_gain           = given("post_amp_gain", post_amp_gain);
+        post_amp_corner_hz      = given("post_amp_corner_hz", post_amp_corner_hz);
+        post_amp_hold_corner_hz = given("post_amp_hold_corner_hz", post_amp_hold_corner_hz);
+        iip3_dbm                = given("iip3_dbm", iip3_dbm);
+        noise_density_v         = given("noise_density_v", noise_density_v);
+        offset_v                = given("offset_v", offset_v);
+        comparator_offset_v     = given("comparator_offset_v", comparator_offset_v);
+        dac_step0_v             = given("dac_step0_v", dac_step0_v);
+        dac_step1_v             = given("dac_step1_v", dac_step1_v);
+        dac_step2_v             = given("dac_step2_v", dac_step2_v);
+        dac_step3_v             = given("dac_step3_v", dac_step3_v);
+        dac_step4_v             = given("dac_step4_v", dac_step4_v);
+        dac_half_v              = given("dac_half_v", dac_half_v);
+        bias_tau_s              = given("bias_tau_s", bias_tau_s);
+        wake_delay_s            = given("wake_delay_s", wake_delay_s);
+        comparator_delay_s      = given("comparator_delay_s", comparator_delay_s);
+        step_s                  = given("step_s", step_s);
+        noise_seed              = int'(given("noise_seed", noise_seed));
+        check_plusargs("");
     end
 
     // LOGIC
@@ -186,7 +232,11 @@ module mixer_model #(
     initial begin
         real ip3_v, pole_share, bias_share, base_share, noise_sigma, hold_share, corner_share;
 
-        #0;
+        // The first step waits for the power-on pulse, so the trim code is known. A run that starts awake starts
+        // biased, as a transistor deck does from its operating point with pd low.
+        wait (powered) #0;
+        if (pd === 1'b0) bias = 1.0;
+
         forever begin
             ip3_v        = $sqrt(2.0 * 100.0 * 1e-3 * 10.0 ** (iip3_dbm / 10.0));
             pole_share   = 1.0 - $exp(-2.0 * PI * if_pole_hz * step_s);

@@ -25,7 +25,9 @@ module mixer_model_calibration_tb;
     int  table_file;
     bit  timed_out;
 
-    mixer_model dut (.pd, .clk, .rst_n, .rf, .lo, .if_out, .ready, .trim);
+    mixer_model #(
+        .TESTBENCH_PLUSARGS ("draws seed offset_sigma_v comparator_sigma_v unit_sigma settle_s out")
+    ) dut (.pd, .clk, .rst_n, .rf, .lo, .if_out, .ready, .trim);
 
     always #25 clk = ~clk;
 

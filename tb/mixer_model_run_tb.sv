@@ -27,7 +27,9 @@ module mixer_model_run_tb;
     int   table_file;
     bit   wake_run;
 
-    mixer_model dut (.pd, .clk, .rst_n, .rf, .lo, .if_out, .ready, .trim);
+    mixer_model #(
+        .TESTBENCH_PLUSARGS ("rf_v rf_hz rf2_hz lo_v lo_hz stop_s record_s sample_s pd_fall_s rst_rise_s out")
+    ) dut (.pd, .clk, .rst_n, .rf, .lo, .if_out, .ready, .trim);
 
     always #25 clk = ~clk;
 
