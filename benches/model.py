@@ -2,11 +2,8 @@
 import math
 import os
 import re
-import shlex
-import shutil
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -15,11 +12,10 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from mixmeas import MeasureError
-from mixmeas.__main__ import parser as mixmeas_parser
-from mixmeas.gain import conversion_gain_db
-from mixmeas.model import (cascade_intercept, dac_steps, differential_transfer, first_order_pole, high_pass_corner,
-                           input_noise_density, pin_dbm, quad_conversion, settle_time, shelf_gain,
-                           two_tone_intercept)
+from mixmeas.gain import DRIFT_ORDER, WINDOW_START, conversion_gain_db
+from mixmeas.model import (calibrated_offset, cascade_intercept, dac_steps, differential_transfer, first_order_pole,
+                           high_pass_corner, input_noise_density, pin_dbm, quad_conversion, settle_time, shelf_gain,
+                           two_tone_intercept, worst_residual)
 from mixmeas.rawfile import read_raw
 from mixmeas.spectrum import remove_baseline
 from mixmeas.waves import read_table
@@ -42,8 +38,8 @@ BLOCKS = """
 vcc vcc 0 {vdd}
 vpd pd 0 0
 xbias vcc 0 pd ntail vb_pair vb_quad bias_loop bias_loop bias
-xrf rf_p rf_n vb_pair bp bn 0 rf_input
-xlo lo_p lo_n vb_quad qp qn 0 lo_input
+xrf_input rf_p rf_n vb_pair bp bn 0 rf_input
+xlo_input lo_p lo_n vb_quad qp qn 0 lo_input
 xcore bp bn qp qn c1 c2 e1 e2 x y cp cn 0 mixer_core
 vop cp op dc 0
 von cn on dc 0
@@ -60,48 +56,23 @@ xwl_filter op on 0 wl_if_filter
 xwl_post if_p if_n 0 wl_post_amp
 ccomp comp 0 5f
 rcomp comp 0 100meg
-rl if_p if_n 10k
-cl if_p if_n 1p
+xload if_p if_n if_load
 """
 CONTROLS = ("trim0", "trim1", "trim2", "trim3", "trim4", "half", "fast_settle", "cal_en", "comp_en", "strobe")
 RESET_STATE = {"trim4"}
 
-RF_AC = """
-vrfp srfp 0 dc 0 ac 1
-vrfn srfn 0 dc 0 ac 1 180
-rsp srfp rf_p 50
-rsn srfn rf_n 50
-"""
-RF_QUIET = """
-rsp rf_p 0 50
-rsn rf_n 0 50
-"""
-RF_TWO_TONE = """
-vrfp1 srfp mp sin(0 {amplitude} {f1})
-vrfp2 mp 0 sin(0 {amplitude} {f2})
-vrfn1 srfn mn sin(0 -{amplitude} {f1})
-vrfn2 mn 0 sin(0 -{amplitude} {f2})
-rsp srfp rf_p 50
-rsn srfn rf_n 50
-"""
+# SOURCES
+RF_AC = "xrf rf_p rf_n rf_source acm=1\n"
+RF_QUIET = "xrf rf_p rf_n port_quiet\n"
+RF_TWO_TONE = "xrf rf_p rf_n rf_source emf={amplitude} freq={f1} emf2={amplitude} freq2={f2}\n"
 # quad held with Q3/Q6 on: 160 uA through the 1.9 kohm base resistors puts the LO bases 0.3 V apart
 LO_HELD = """
-rlp lo_p 0 50
-rln lo_n 0 50
+xlo lo_p lo_n port_quiet
 iqp 0 qp dc 160u
 iqn qn 0 dc 160u
 """
-LO_QUIET = """
-rlp lo_p 0 50
-rln lo_n 0 50
-"""
-# the bench's LO: 905 MHz, 0.4 Vpp open circuit per pin, flat tops and 110 ps edges
-LO_RUNNING = """
-blop slop 0 v = 0.2 * tanh(3.5 * sin(2 * pi * 905meg * time))
-blon slon 0 v = -0.2 * tanh(3.5 * sin(2 * pi * 905meg * time))
-rlp slop lo_p 50
-rln slon lo_n 50
-"""
+LO_QUIET = "xlo lo_p lo_n port_quiet\n"
+LO_RUNNING = "xlo lo_p lo_n lo_source\n"
 
 # SMALL-SIGNAL RUNS
 AC_CONTROL = """
@@ -111,8 +82,8 @@ itn 0 on dc 0 ac 0
 set filetype=ascii
 ac lin 1 {frf} {frf}
 write core_ac.raw v(rf_p) v(rf_n) i(vop) i(von)
-alter vrfp ac = 0
-alter vrfn ac = 0
+alter v.xrf.vp1 ac = 0
+alter v.xrf.vn1 ac = 0
 alter itp ac = 1
 alter itn ac = -1
 ac dec 40 10k 2g
@@ -201,8 +172,13 @@ wrdata startup.txt v(ntail) v(vb_pair) v(vb_quad)
 """
 PD_RELEASE = 1.501e-6
 
-# MODEL RUN
+# MODEL RUNS
 MODEL_SOURCES = ["rtl/mixer_model.sv", "rtl/cal_fsm.sv", "tb/mixer_model_run_tb.sv"]
+# Each calibration wake-up releases pd at 0.1 us, is ready near 2.1 us and is read 0.1 to 0.4 us later.
+CAL_RUNS = 8
+CAL_SETTINGS = ["+rf_v=0", "+pd_fall_s=0.1e-6", "+record_s=1.9e-6", "+stop_s=2.7e-6", "+sample_s=1e-9"]
+CAL_SETTLE = 0.1e-6
+CAL_HOLD = 0.3e-6
 
 
 def note(text):
@@ -385,77 +361,83 @@ def noise_figure(folder, process):
 
 
 # TRANSISTOR GAIN DECK
+# benches/gain.sp runs as it stands, behind this corner's header and netlist, and ngspice takes $ROOT in its
+# includes from the environment.
 def gain_deck(folder, header, netlist):
-    logic = (ROOT / "spice" / "cal_logic.sp").read_text()
-    cosim = "$ROOT/build/logic/cal_cosim.vvp"
-    if cosim not in logic:
-        raise MeasureError(f"spice/cal_logic.sp no longer names {cosim}")
-    shutil.copy(ROOT / "build" / "logic" / "cal_cosim.vvp", folder / "cal_cosim.vvp")
-    (folder / "cal_logic.sp").write_text(logic.replace(cosim, "./cal_cosim.vvp"))
-    top = (ROOT / "spice" / "mixer.sp").read_text()
-    for name in ("wire_loads.sp", "cal_logic.sp"):
-        if f".include {name}\n" not in top:
-            raise MeasureError(f"spice/mixer.sp no longer includes {name}")
-    top = top.replace(".include wire_loads.sp\n", f".include {ROOT / 'spice' / 'wire_loads.sp'}\n")
-    top = top.replace(".include cal_logic.sp\n", f".include {folder / 'cal_logic.sp'}\n")
-    (folder / "mixer.sp").write_text(top)
-
-    text = (ROOT / "benches" / "gain.sp").read_text()
-    include = ".include $ROOT/spice/mixer.sp\n"
-    if include not in text:
-        raise MeasureError("benches/gain.sp no longer includes the top level as expected")
-    text = text.replace(include, f".include {header}\n.include {netlist}\n.include {folder / 'mixer.sp'}\n")
-    (folder / "gain.sp").write_text(text)
-    return subprocess.Popen(["ngspice", "-b", "gain.sp"], cwd=folder, stdout=open(folder / "gain.sp.log", "w"),
-                            stderr=subprocess.STDOUT)
+    text = deck("model: transistor gain deck", f".include {header}\n.include {netlist}\n",
+                f".include {ROOT / 'benches' / 'gain.sp'}\n")
+    (folder / "transistors.sp").write_text(text)
+    return subprocess.Popen(["ngspice", "-b", "transistors.sp"], cwd=folder, env=dict(os.environ, ROOT=str(ROOT)),
+                            stdout=open(folder / "transistors.sp.log", "w"), stderr=subprocess.STDOUT)
 
 
-def gain_post():
-    """The gain bench's post-processing as signoff/mixer.toml gives it: its mixmeas words and their arguments."""
-    benches = tomllib.loads((ROOT / "signoff" / "mixer.toml").read_text()).get("bench", [])
-    posts = [bench.get("post", "") for bench in benches if bench.get("name") == "gain"]
-    words = shlex.split(posts[0]) if len(posts) == 1 else []
-    if words[:4] != ["python3", "-m", "mixmeas", "gain"] or "&&" in words:
-        raise MeasureError("signoff/mixer.toml no longer gives the gain bench one mixmeas gain post-processing")
-    try:
-        arguments = mixmeas_parser().parse_args(words[3:])
-    except SystemExit:
-        raise MeasureError("the gain bench's post-processing in signoff/mixer.toml does not parse") from None
-    if arguments.stop is None:
-        raise MeasureError("the gain bench's post-processing in signoff/mixer.toml gives no --stop")
-    return words[3:], arguments
-
-
-def transistor_gain(folder, process, post):
+def transistor_gain(folder, process):
+    """Gain from the gain bench's own post-processing at its defaults, and the end of the run."""
     status = finish(process, "transistor gain deck")
-    output = (folder / "gain.sp.log").read_text(errors="replace")
+    output = (folder / "transistors.sp.log").read_text(errors="replace")
     if status != 0 or re.search(r"\berror\b", output, re.IGNORECASE):
-        raise MeasureError(f"ngspice failed on gain.sp; see {folder / 'gain.sp.log'}")
-    words = [word.replace("$SIGNOFF_DIR", str(folder)) for word in post]
-    result = run([sys.executable, "-m", "mixmeas", *words], ROOT, folder / "mixmeas.log")
+        raise MeasureError(f"ngspice failed on the gain deck; see {folder / 'transistors.sp.log'}")
+    result = run([sys.executable, "-m", "mixmeas", "gain", str(folder / "gain.txt"), "--rf", "v(rf_p),v(rf_n)",
+                  "--if", "v(if_p),v(if_n)"], ROOT, folder / "mixmeas.log")
     match = re.search(r"^gain_db = (\S+)$", result.stdout, re.MULTILINE)
     if result.returncode != 0 or not match:
         raise MeasureError(f"mixmeas gain failed on the transistor deck; see {folder / 'mixmeas.log'}")
-    return float(match.group(1))
+    stop = float(read_table(folder / "gain.txt", ["v(if_p)"])["time"].real[-1])
+    return float(match.group(1)), stop
 
 
 # MODEL
-def run_model(folder, parameters, window):
-    plusargs = [f"+{name}={value:.8g}" for name, value in parameters.items()]
-    (folder / "model.plusargs").write_text("\n".join(plusargs) + "\n")
+def build_model(folder):
     build = run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", "mixer_model_run_tb", "-o",
                  str(folder / "model.vvp"), *(str(ROOT / source) for source in MODEL_SOURCES)], folder,
                 folder / "iverilog.log")
     if build.returncode != 0:
         raise MeasureError(f"iverilog failed on the model; see {folder / 'iverilog.log'}")
-    start, stop = window.start, window.stop
-    span = [f"+record_s={start / 2:g}", f"+stop_s={stop:g}"]
-    simulation = run(["vvp", "-n", "model.vvp", *plusargs, *span, "+out=model.txt"], folder, folder / "vvp.log")
-    if simulation.returncode != 0 or "$finish called" not in simulation.stdout + simulation.stderr:
-        raise MeasureError(f"the model run did not finish; see {folder / 'vvp.log'}")
-    table = read_table(folder / "model.txt", ["rf", "if_out"])
-    return conversion_gain_db(table["time"].real, table["rf"].real, table["if_out"].real, F_RF, F_IF, start, stop,
-                              baseline=window.baseline)
+
+
+def plusargs(parameters):
+    return [f"+{name}={value:.8g}" for name, value in parameters.items()]
+
+
+def start_model(folder, name, parameters, *settings):
+    return subprocess.Popen(["vvp", "-n", "model.vvp", *plusargs(parameters), *settings, f"+out={name}.txt"],
+                            cwd=folder, stdout=open(folder / f"{name}.log", "w"), stderr=subprocess.STDOUT)
+
+
+def model_table(folder, name, process, columns):
+    status = finish(process, f"model run {name}")
+    if status != 0 or "$finish called" not in (folder / f"{name}.log").read_text(errors="replace"):
+        raise MeasureError(f"the model run {name} did not finish; see {folder / (name + '.log')}")
+    return read_table(folder / f"{name}.txt", columns)
+
+
+def model_gain(folder, parameters, stop):
+    """The gain deck's stimulus on the model, read over the gain bench's window and drift fit."""
+    process = start_model(folder, "model", parameters, f"+record_s={WINDOW_START / 2:g}", f"+stop_s={stop:g}")
+    table = model_table(folder, "model", process, ["rf", "if_out"])
+    return conversion_gain_db(table["time"].real, table["rf"].real, table["if_out"].real, F_RF, F_IF, WINDOW_START,
+                              stop, baseline=DRIFT_ORDER)
+
+
+def calibration_runs(folder, parameters, lsb_v):
+    """Wake-ups with the IF offset stepped over one LSB from the block runs' offset at the mid code."""
+    runs = []
+    for index in range(CAL_RUNS):
+        shifted = dict(parameters, offset_v=parameters["offset_v"] + index * lsb_v / CAL_RUNS)
+        runs.append((f"cal{index}", shifted))
+    return runs
+
+
+def calibration_residual(folder, runs):
+    """Worst calibrated offset of the wake-ups, two at a time."""
+    offsets = []
+    for pair in range(0, len(runs), 2):
+        started = [(name, start_model(folder, name, shifted, *CAL_SETTINGS)) for name, shifted in runs[pair:pair + 2]]
+        for name, process in started:
+            table = model_table(folder, name, process, ["if_out", "ready"])
+            offsets.append(calibrated_offset(table["time"].real, table["if_out"].real, table["ready"].real,
+                                             CAL_SETTLE, CAL_HOLD))
+    return offsets
 
 
 def main():
@@ -464,11 +446,11 @@ def main():
     netlist = os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     temp = float(os.environ["SIGNOFF_TEMP"])
-    preamble = (f".include {header}\n.include {netlist}\n.include {ROOT / 'spice' / 'wire_loads.sp'}\n")
+    preamble = (f".include {header}\n.include {netlist}\n.include {ROOT / 'spice' / 'wire_loads.sp'}\n"
+                f".include {ROOT / 'benches' / 'ports.sp'}\n")
 
     # The transistor gain deck and the noise estimate are the longest runs, so they start first and run beside
     # the block runs.
-    post, window = gain_post()
     transistors = gain_deck(folder, header, netlist)
     noise = start_noise(folder)
     try:
@@ -485,6 +467,8 @@ def main():
         raise
 
     # PARAMETERS
+    # The comparator offset, wake RC, comparator delay, time step and noise seed are the design's values, as no
+    # block run gives them.
     to_quad_loads = blocks["gm_s"] * conversion * blocks["if_transimpedance_ohm"]
     iip3_v = cascade_intercept(pair_v, post_v, to_quad_loads)
     parameters = {
@@ -498,17 +482,37 @@ def main():
         "iip3_dbm": pin_dbm(iip3_v),
         "noise_density_v": input_noise_density(nf_db, temp),
         "offset_v": trim["mid_v"],
+        "comparator_offset_v": 0.0,
         **{f"dac_step{index}_v": step for index, step in enumerate(trim["steps_v"])},
         "dac_half_v": trim["half_v"],
         "bias_tau_s": start / math.log(1 / START_TOLERANCE),
+        "wake_delay_s": 12e-9,
+        "comparator_delay_s": 1e-9,
+        "step_s": 10e-12,
+        "noise_seed": 1,
     }
-    model_db = run_model(folder, parameters, window)
-    transistor_db = transistor_gain(folder, transistors, post)
+    (folder / "model.plusargs").write_text("\n".join(plusargs(parameters)) + "\n")
+
+    # MODEL RUNS
+    # The calibration wake-ups run while the gain deck ends, and the model's gain run lasts as long as the deck.
+    build_model(folder)
+    try:
+        offsets = calibration_residual(folder, calibration_runs(folder, parameters, trim["lsb_v"]))
+    except BaseException:
+        transistors.kill()
+        raise
+    transistor_db, stop = transistor_gain(folder, transistors)
+    model_db = model_gain(folder, parameters, stop)
+    residual_v, residual_lsb = worst_residual(offsets, trim["lsb_v"])
 
     note("model against the transistor gain deck (benches/gain.sp, reset state, -30 dBm at 915 MHz) at this corner")
     print(f"gain_error_db = {abs(model_db - transistor_db):.4f}")
     print(f"model_gain_db = {model_db:.4f}")
     print(f"transistor_gain_db = {transistor_db:.4f}")
+    note(f"model wake-ups with the IF offset at the mid code stepped by 1/{CAL_RUNS} LSB: "
+         + ", ".join(f"{1e3 * value:.3f}" for value in offsets) + " mV after calibration")
+    print(f"cal_residual_lsb = {residual_lsb:.4f}")
+    print(f"cal_residual_mv = {1e3 * residual_v:.4f}")
     print(f"trim_range_mv = {1e3 * trim['range_v']:.4f}")
     print(f"trim_lsb_mv = {1e3 * trim['lsb_v']:.4f}")
     print(f"half_lsb_mv = {1e3 * trim['half_v']:.4f}")
