@@ -1,4 +1,3 @@
-STDCELL_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v
 FLOW_RESULTS := build/flow/results/ihp-sg13g2/cal_fsm/base
 FLOW_SOURCES := flow/run.sh flow/config.mk flow/cal_fsm.sdc flow/make_tracks.tcl flow/fastroute.tcl \
 	flow/post_cts.tcl flow/final_report.tcl rtl/cal_fsm.sv

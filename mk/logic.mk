@@ -1,4 +1,6 @@
 IVERILOG := iverilog -g2012 -Wall -Wno-timescale
+STDCELL_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v
+STDCELL_UDP := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_udp.v
 
 .PHONY: logic logic-test
 
@@ -14,13 +16,25 @@ build/logic/cal_fsm_tb.vvp: tb/cal_fsm_tb.sv rtl/cal_fsm.sv
 	@mkdir -p $(@D)
 	$(IVERILOG) -s cal_fsm_tb -o $@ $^
 
-# The RTL's own bench must print its count, and benches/logic.sh both of its counts, every one zero.
-logic-test: build/logic/cal_fsm_tb.vvp
-	vvp -n $< > build/logic/cal_fsm_tb.log; status=$$?; cat build/logic/cal_fsm_tb.log; \
-	failures=$$(sed -n 's/^failures = \([0-9][0-9]*\)$$/\1/p' build/logic/cal_fsm_tb.log); \
-	if [ $$status -ne 0 ] || [ -z "$$failures" ]; then \
-	  echo "logic-test: cal_fsm_tb did not finish with its count"; exit 1; fi; \
-	[ "$$failures" -eq 0 ]
+# GATE-LEVEL TESTBENCH
+# cal_fsm_tb against the routed netlist of make flow and the kit's cell models. Icarus leaves out the models'
+# specify blocks, so the run checks function and not timing; its complaints about them go to a log.
+build/logic/cal_fsm_gl_tb.vvp: tb/cal_fsm_tb.sv build/flow/results/ihp-sg13g2/cal_fsm/base/6_final_cells.v
+	@mkdir -p $(@D)
+	$(IVERILOG) -s cal_fsm_tb -o $@ tb/cal_fsm_tb.sv build/flow/results/ihp-sg13g2/cal_fsm/base/6_final.v \
+	  $(STDCELL_VERILOG) $(STDCELL_UDP) 2> build/logic/cal_fsm_gl_tb.iverilog.log || \
+	  { cat build/logic/cal_fsm_gl_tb.iverilog.log; rm -f $@; exit 1; }
+
+# The RTL's bench and its gate-level run must each print their count, and benches/logic.sh both of its counts,
+# every one zero.
+logic-test: build/logic/cal_fsm_tb.vvp build/logic/cal_fsm_gl_tb.vvp
+	for bench in cal_fsm_tb cal_fsm_gl_tb; do \
+	  vvp -n build/logic/$$bench.vvp > build/logic/$$bench.log; status=$$?; cat build/logic/$$bench.log; \
+	  failures=$$(sed -n 's/^failures = \([0-9][0-9]*\)$$/\1/p' build/logic/$$bench.log); \
+	  if [ $$status -ne 0 ] || [ "$$(printf '%s\n' "$$failures" | grep -c .)" -ne 1 ]; then \
+	    echo "logic-test: $$bench did not finish with one count"; exit 1; fi; \
+	  [ "$$failures" -eq 0 ] || { echo "logic-test: $$bench counted $$failures failures"; exit 1; }; \
+	done
 	bash benches/logic.sh build/logic/bench > build/logic/bench.log; status=$$?; cat build/logic/bench.log; \
 	[ $$status -eq 0 ] && grep -qx 'failures = 0' build/logic/bench.log \
 	  && grep -qx 'reset_unknown_outputs = 0' build/logic/bench.log
