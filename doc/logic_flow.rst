@@ -4,9 +4,21 @@ Calibration logic through the OpenROAD flow
 The calibration state machine cal_fsm is placed and routed by the stock OpenROAD flow scripts of the machine on
 ihp-sg13g2. The flow runs from its own installation and writes every result, log and report into a folder given to
 the run script, so `make build` runs it into build/flow/ and the flow bench runs it afresh into its own folder. The
-routed netlist, with its fill, tie and clock-tree cells, is then written as SPICE by Yosys and simulated at
-transistor level in the powerdown bench, behind the always-on wrapper described in the note "Leakage of the
-calibration logic".
+routed netlist of build/flow/, with its fill, tie and clock-tree cells, is then written as SPICE by Yosys and
+simulated at transistor level in the powerdown bench, behind the always-on wrapper described in the note "Leakage
+of the calibration logic".
+
+The flow bench's rows must describe the netlist that the powerdown bench simulates, so the bench ends by comparing
+its own routed netlist (6_final_cells.v) with that of build/flow/ (flow/same_netlist.sh), and fails when they
+differ or either is missing. We chose the comparison over a single shared run because the benches run in folders
+of their own, possibly side by side, and the powerdown deck includes a fixed path under build/. A bench that wrote
+there could change the netlist under a running powerdown simulation. The flow is deterministic on one thread, so
+the two runs agree unless build/flow/ is stale or the flow changes, and both of those must fail.
+
+The routed netlist is also simulated as logic. `make logic-test` runs the RTL's testbench tb/cal_fsm_tb.sv once
+against rtl/cal_fsm.sv and once against build/flow's routed Verilog (6_final.v) with the kit's Verilog models of
+sg13g2_stdcell. Icarus leaves out the models' specify blocks, so the gate-level run checks function and not timing.
+Each run must print exactly one failure count, and it must be zero.
 
 Floorplan
 ---------
@@ -73,7 +85,9 @@ Results
 -------
 
 Every figure below comes from the routed layout of one run, `signoff sim signoff/mixer.toml flow --out
-/tmp/flow/runs/flow`, with parasitics extracted by the flow (OpenRCX). The bench takes 84 s on one thread.
+/tmp/flow/runs/flow`, with parasitics extracted by the flow (OpenRCX). The bench takes 84 s on one thread. A rerun
+with the netlist comparison, `signoff sim signoff/mixer.toml flow --corner tt --out /tmp/model/flow`, gave the same
+counts and slacks in 66 s and found its routed netlist equal to that of build/flow/.
 
 .. list-table::
    :header-rows: 1

@@ -2,7 +2,7 @@ Real-number model
 =================
 
 The model (rtl/mixer_model.sv) is the whole macro as a few real-valued equations around the real calibration
-sequencer. It runs in Icarus Verilog with a fixed analog time step (step_s, 10 ps by default) and instantiates
+sequencer. It runs in Icarus Verilog with a fixed analog time step (step_s, 10 ps in the model bench) and instantiates
 cal_fsm as ``sequencer``, clocked as in the macro: clk_n is the NAND of clk and not pd, and the sequencer sees pd
 through the wake RC of cal_logic, which holds it asleep for 12 ns after pd falls. Its ports are those of the macro,
 with the RF, LO and IF as differential voltages at the pins.
@@ -22,7 +22,8 @@ Every time step the RF pin voltage v goes through the following, with b the bias
 - Offset: v_off = b (V_os + sum over bits of (t_k - m_k) dV_k + h dV_h), where t is the code at the DAC, m the mid
   code 16 and h the half-LSB cell. V_os is the offset at the mid code with the half-LSB cell off.
 - Output: if_out = v_post + v_off.
-- Bias: b rises as 1 - exp(-t / tau_b) from the fall of pd, and is 0 in power-down.
+- Bias: b rises as 1 - exp(-t / tau_b) from the fall of pd, and is 0 in power-down. A run that starts with pd low
+  starts with b = 1, as a transistor deck does from its operating point.
 - Noise: i_n is white, sqrt(2) b gm k e_n, where e_n = sqrt((F - 1) k T x 100 ohm) is the added input density for
   the DSB noise factor F. It is added after the quad as both sidebands, so the LO harmonics fold none of it in
   again (the noise bench's F already counts the folding).
@@ -30,8 +31,23 @@ Every time step the RF pin voltage v goes through the following, with b the bias
 
 While pd is high the output is zero, ready is low and every state is cleared. With rst_n low the sequencer holds
 trim 16 and calibration off, so the model runs at the mid code as the transistor gain bench does. A testbench may
-set ``offset_v`` and ``comparator_offset_v`` hierarchically before a wake-up, and every parameter at time 0 by a
-plusarg of its own name (``+gm_s=6.9e-3``).
+set ``offset_v`` and ``comparator_offset_v`` hierarchically before a wake-up.
+
+Plusargs
+--------
+
+Every parameter is set at time 0 by a plusarg of its own name (``+gm_s=6.9e-3``). The model
+stops with ``$fatal`` when a parameter has no plusarg, unless the run gives ``+typical``, which takes the values
+written in rtl/mixer_model.sv for the parameters not given. It also stops on a plusarg that names neither a
+parameter nor one of the testbench's own, which the testbench lists in the model's TESTBENCH_PLUSARGS. A misspelt
+name (``+gm=3.0e-3``) therefore stops the run, as a missing ``gm_s`` or, with ``+typical``, as an unknown
+plusarg.
+
+- The model bench gives every parameter, in the file model.plusargs of its run folder.
+- mixer_model_tb and logic_reset_tb run with ``+typical`` (benches/logic.sh), and so do the model tests in
+  tests/test_mixer_model.py, which also check that a parameter left out, a misspelt name and an unknown plusarg each
+  stop the model.
+- The records pass the bench's model.plusargs file.
 
 Parameters
 ----------
@@ -39,7 +55,8 @@ Parameters
 The model bench (benches/model.py, bench ``model`` in signoff/mixer.toml) derives every parameter at each corner
 from short runs of the blocks through the corner's header and netlist, with the mixer core extracted. The leaves are
 wired as in mixer_analog with ammeters between the quad collectors and the IF filter, and the logic's controls
-tied to the reset state.
+tied to the reset state. The tt column is from ``signoff sim signoff/mixer.toml model --corner tt --out
+/tmp/model/m1`` on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -69,7 +86,7 @@ tied to the reset state.
      - -1.18 dBm
    * - noise_density_v
      - the noise bench's estimate (benches/noise.py), run again in the model bench's folder
-     - 2.92 nV/rtHz (13.33 dB)
+     - 3.01 nV/rtHz (13.59 dB)
    * - offset_v, dac_step0_v to dac_step4_v, dac_half_v
      - operating points with each trim bit and the half-LSB cell on alone; code 16 gives offset_v
      - -2.75 mV, -5.28 to -84.3 mV, +2.64 mV
@@ -78,19 +95,25 @@ tied to the reset state.
        vb_pair and vb_quad, over ln 100
      - 67.7 ns (0.312 us to 1%)
 
-The defaults in rtl/mixer_model.sv are the tt column, rounded to four digits. The comparator offset defaults to 0,
-the wake RC to 12 ns and the comparator's decision to 1 ns. These three are not extracted.
+The typical values in rtl/mixer_model.sv are the tt column, rounded to four digits. The bench gives the rest from
+the design, since no block run extracts them: comparator_offset_v 0, wake_delay_s 12 ns, comparator_delay_s 1 ns,
+step_s 10 ps and noise_seed 1.
+
+The runs use the sources and loads of benches/ports.sp, as the benches do. The logic's controls are tied through
+1 kohm to the reset state, because the DAC runs switch them one at a time.
 
 Agreement with the transistors
 ------------------------------
 
 At each corner the bench runs the model in Icarus with the gain bench's stimulus (tb/mixer_model_run_tb.sv: a
--30 dBm tone at 915 MHz, the 905 MHz LO, logic in reset), and also runs the transistor gain deck benches/gain.sp
-through the same header and netlist, measured with the gain bench's own post-processing, read from
-signoff/mixer.toml. The model run takes the same window and drift fit from it (at present 0.3 to 0.5 us with a
-cubic fitted out of the IF). The figure gain_error_db is the absolute difference, held to 0.5 dB by the row
-model_gain. Each row below compares the model with the extracted core netlist that signoff/mixer.toml simulates,
-from the model bench of the clean-clone ``.ci/run`` at commit a162613.
+-30 dBm tone at 915 MHz, the 905 MHz LO, logic in reset, awake from time 0), and also runs the transistor gain deck
+benches/gain.sp as it stands. Its own deck holds only three includes: the corner's header, the corner's netlist and
+benches/gain.sp, with ROOT set in the environment for the includes inside it. The transistor run is measured by
+``python3 -m mixmeas gain`` at its defaults, as the gain bench is. The model run lasts as long as the transistor run
+and is read over the same window, from WINDOW_START (0.3 us) to the end, with a polynomial of order DRIFT_ORDER (3)
+fitted out of the IF, both taken from mixmeas/gain.py. The figure gain_error_db is the absolute difference, held to
+0.5 dB by the row model_gain. Each row below compares the model with the extracted core netlist that
+signoff/mixer.toml simulates.
 
 .. list-table::
    :header-rows: 1
@@ -101,32 +124,77 @@ from the model bench of the clean-clone ``.ci/run`` at commit a162613.
      - gain_error_db
      - Command
    * - tt
-     - 8.885
-     - 8.737
-     - 0.147
-     - ``signoff run signoff/mixer.toml`` (model bench at tt)
+     - 8.918
+     - 8.752
+     - 0.166
+     - ``signoff sim signoff/mixer.toml model --corner tt --out /tmp/model/m1``
    * - slow
-     - 9.853
-     - 9.458
-     - 0.394
-     - ``signoff run signoff/mixer.toml`` (model bench at slow)
+     - 9.854
+     - 9.472
+     - 0.382
+     - ``signoff sim signoff/mixer.toml model --corner slow --out /tmp/model/m_slow``
    * - fast
-     - 7.521
-     - 7.601
-     - 0.079
-     - ``signoff run signoff/mixer.toml`` (model bench at fast)
+     - 7.584
+     - 7.616
+     - 0.032
+     - ``signoff sim signoff/mixer.toml model --corner fast --out /tmp/model/m_fast``
 
 The error moves with quad_conversion, which reads 0.671 at slow and 0.633 at fast. The DC drive at the quad emitters
 sees no shunt capacitance at X/Y, while the RF current divides with C_X differently through each switching
 transition, so the split of the conversion into a held-quad transconductance and a switched DC does not hold
-exactly. Before the gain bench fitted its drift out, the transistor figures read 0.12 to 0.19 dB higher (8.885,
-9.572 and 7.790 dB over 0.5 to 1.5 us) and the errors were 0.031, 0.280 and 0.209 dB. The bench takes about 2.5
-minutes at each corner on three processes (the gain deck and the noise estimate beside the block runs).
+exactly. Before the model started biased, and with the deck's sources and noise hold of the previous benches, the
+clean-clone ``.ci/run`` at commit a162613 gave errors of 0.147, 0.394 and 0.079 dB. The bench takes about 2 minutes
+at each corner on three processes (the gain deck and the noise estimate beside the block runs).
 
-The bench also prints trim_range_mv (half the sum of the five steps), which the project row trim_range holds to at
-least 60 mV. That covers the offset before calibration, about 15 mV sigma, to 4 sigma. The runs above give 81.5,
-76.9 and 85.4 mV at tt, slow and fast. The fault dac_unit_width (tests/faults/dac_unit_width.patch) halves every DAC
-cell and must fail that row.
+Trim range
+----------
+
+The bench prints trim_range_mv, the smaller of the two ends of the trim range at the IF pins. The mid code 16 is the
+top bit alone, so the code-0 end is the top step and the code-31 end the sum of the four lower steps. The project row
+trim_range holds it to at least 60 mV, which covers the offset before calibration, about 15 mV sigma, to 4 sigma.
+The runs above give 78.8, 74.3 and 82.5 mV at tt, slow and fast, each on the code-31 side. The fault dac_unit_width
+(tests/faults/dac_unit_width.patch) halves every DAC cell and must fail that row.
+
+Calibration residual
+--------------------
+
+The bench also runs eight model wake-ups, with every parameter from the block runs except offset_v, which starts at
+the block runs' offset at the mid code and steps by an eighth of an LSB (trim_lsb_mv, the bit-0 step). In each run
+pd falls at 0.1 us, the RF is quiet, and the IF is averaged from 0.1 to 0.4 us after ready. The worst of the eight,
+divided by the LSB, is cal_residual_lsb. The half-LSB cell centres the search, so with exact binary weights the
+residual is at most half an LSB, and the project row model_cal_residual allows 0.75 LSB to leave room for the
+weights' error. The figure is computed by the SystemVerilog model and its cal_fsm, so it is the model's row that a
+circuit fault must move.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - cal_residual_lsb
+     - cal_residual_mv
+     - LSB (mV)
+   * - tt
+     - 0.516
+     - 2.72
+     - 5.28
+   * - slow
+     - 0.524
+     - 2.61
+     - 4.98
+   * - fast
+     - 0.510
+     - 2.82
+     - 5.53
+
+The figures are from the three runs of the table above. The worst run at each corner is the first, at the block
+runs' own offset, which lands next to the top bit's carry, where the top step is 0.15 to 0.3 mV wider than the
+four lower steps and one LSB together.
+
+The fault dac_half_polarity (tests/faults/dac_half_polarity.patch) labels the drain of the half-LSB switch SHN outp
+instead of outn. The half-LSB cell then lowers the IF during the search, and the residual lies between half an LSB
+and one and a half LSB. The same bench on a patched copy of the worktree, after ``make netlists``, read 1.391,
+1.399 and 1.385 LSB at tt, slow and fast (``signoff sim signoff/mixer.toml model --corner CORNER --out
+/tmp/model/fault_CORNER`` in the copy), while trim_range and model_gain held.
 
 Limits of the model
 -------------------
@@ -156,8 +224,9 @@ file left by an earlier one), and write their pages in doc/ with date and commit
 
 ``make model-records`` runs the bench at tt, then every record and both plots (``make model-plots``).
 
-The records now in doc/ were made with the parameters of the tt run in the table above. In brief, all from the
-model:
+The records now in doc/ were made with the parameters of the model bench at tt in the clean-clone ``.ci/run`` at
+commit a162613, before the model took every parameter by plusarg and started biased, and have not been run again.
+In brief, all from the model:
 
 .. list-table::
    :header-rows: 1
@@ -191,3 +260,6 @@ Failures met while building the model
   harmonics near the step rate aliased onto the IF. The two-tone record read 2.3 dB more IM3 at 8 MHz than at
   14 MHz (IIP3 -2.35 against -1.23 dBm at -25 dBm per tone). The switching is now averaged over each step with the
   crossing interpolated, and the two sides agree within 0.1 dB.
+- Once a run that starts awake started biased, the IF read 81.5 mV for the first 10 ps step at tt. That step came
+  before the power-on pulse had cleared the sequencer, so the DAC saw code 0. The analog part now takes its first
+  step after the pulse.

@@ -32,7 +32,7 @@ module mixer_model #(
     real post_amp_corner_hz      = 0.1611e6;       // high-pass corner, loop closed
     real post_amp_hold_corner_hz = 5.386e6;        // high-pass corner with fast_settle
     real iip3_dbm                = -1.18;          // at the pins, 100 ohm differential source
-    real noise_density_v         = 2.918e-9;       // added DSB noise, input-referred, V/rtHz
+    real noise_density_v         = 3.011e-9;       // added DSB noise, input-referred, V/rtHz
     real offset_v                = -2.748e-3;      // IF offset at the mid code, half-LSB cell off
     real comparator_offset_v     = 0.0;            // comparator input at which its decision flips
     real dac_step0_v             = -5.279e-3;      // IF change as each trim bit turns on
