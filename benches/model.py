@@ -419,7 +419,7 @@ def model_gain(folder, parameters, stop):
                               stop, baseline=DRIFT_ORDER)
 
 
-def calibration_runs(folder, parameters, lsb_v):
+def calibration_runs(parameters, lsb_v):
     """Wake-ups with the IF offset stepped over one LSB from the block runs' offset at the mid code."""
     runs = []
     for index in range(CAL_RUNS):
@@ -429,7 +429,7 @@ def calibration_runs(folder, parameters, lsb_v):
 
 
 def calibration_residual(folder, runs):
-    """Worst calibrated offset of the wake-ups, two at a time."""
+    """Calibrated offset of each wake-up, two run at a time."""
     offsets = []
     for pair in range(0, len(runs), 2):
         started = [(name, start_model(folder, name, shifted, *CAL_SETTINGS)) for name, shifted in runs[pair:pair + 2]]
@@ -497,7 +497,7 @@ def main():
     # The calibration wake-ups run while the gain deck ends, and the model's gain run lasts as long as the deck.
     build_model(folder)
     try:
-        offsets = calibration_residual(folder, calibration_runs(folder, parameters, trim["lsb_v"]))
+        offsets = calibration_residual(folder, calibration_runs(parameters, trim["lsb_v"]))
     except BaseException:
         transistors.kill()
         raise
