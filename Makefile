@@ -7,10 +7,22 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+TYPICAL := build/typical
 
 .PHONY: all build netlists typical pytest signoff test clean
 
-all: build typical
+# Each stage is its own make, so that its message comes before its output.
+all:
+	@echo "== netlists: xschem writes build/netlist/*.spice from cells/*.sch, its output below"
+	@$(MAKE) --no-print-directory netlists
+	@echo "== logic: Icarus compiles the state machine for d_cosim into build/logic/cal_cosim.vvp"
+	@$(MAKE) --no-print-directory logic
+	@echo "== flow: OpenROAD places and routes cal_fsm, log build/flow/flow.log, then Yosys writes"
+	@echo "   build/flow/cal_fsm_routed.spice, log build/flow/routed_spice.log (about 1 minute)"
+	@$(MAKE) --no-print-directory flow
+	@echo "== layout: Magic draws the mixer core into build/layout/mixer_core.gds, log build/layout/mixer_core.log"
+	@$(MAKE) --no-print-directory layout
+	@$(MAKE) --no-print-directory typical
 
 build: netlists logic flow build/layout/mixer_core.gds
 
@@ -39,8 +51,12 @@ include mk/records.mk
 include mk/plots.mk
 
 # WHOLE MACRO AT TYPICAL
+# The noise bench runs beside the wake bench because make plots draws from both.
 typical: build
-	signoff sim signoff/mixer.toml wake --corner tt
+	@echo "== typical: signoff sim runs the wake and noise benches at tt into $(TYPICAL), logs"
+	@echo "   $(TYPICAL)/spec/wake/tt/run.log and $(TYPICAL)/spec/noise/tt/command.log (about 10 minutes)"
+	signoff sim signoff/mixer.toml wake noise --corner tt -j 2 --out $(TYPICAL)
+	@cat mk/typical_figures.txt
 
 # CHECKS
 pytest:
