@@ -34,7 +34,8 @@ The table comes from the `signoff run` of `.ci/run` named below it, on a clean c
 core is its extracted layout (capacitance only) in every bench, and every other block is its schematic. Offset rows
 give the range over the 30 mismatch samples at tt, and pd_current is read at 85 C at each corner. The noise figure
 is an estimate from .noise, as the noise bench explains. doc/datasheet.md has the same table with the macro's
-description, its curves and the records made outside CI.
+description, the corners and what each row measures, how to simulate the macro in a testbench of one's own, its
+curves and the records made outside CI.
 
 <!-- results table: begin -->
 | Row | Limit | tt | slow | fast | Unit | Source |
@@ -71,28 +72,52 @@ Run: `.ci/run` on a clean clone with an empty HOME, 2026-12-24, commit a162613, 
 
 ## Use
 
-Two commands do all the set-up on a machine with the tools below:
+Two commands do all the set-up on a machine with the tools below. The times are for 8 cores.
 
 ```
-make          # builds the netlists, the logic through its flow and the core's layout, then runs the whole macro at typical (wake bench)
-make test     # what CI runs: builds, tests the measurement code and the logic, runs signoff, prints signoff/pending
+make          # about 11 minutes: builds the netlists, the logic through its flow and the core's layout, then runs the whole macro at typical
+make test     # about 26 minutes in CI: builds, tests the measurement code and the logic, runs signoff, prints signoff/pending
 ```
+
+`make` prints each stage, with the log that it writes, before the stage starts. After `make clean`, `time make`
+took 10 min 46 s with the stages of commit 4671a79, on 8 cores that other jobs shared. The build took about 70 s
+of it and the last stage, `signoff sim signoff/mixer.toml wake noise --corner tt -j 2 --out build/typical`, the
+rest. That stage runs the whole macro with its logic through wake-up and calibration (wake bench) and the noise
+estimate at tt, with the core extracted and every other block its schematic. `make` then says where the results
+are and what each printed figure means, with the row of the specification that holds it. Only `signoff run`
+judges the rows, so signoff sim ends with "Not a sign-off". The two CI runs named under Results, which call `make test`,
+took 1552 s and 1625 s.
+
+`make test` and `make plots` need pytest and matplotlib, which the system python lacks. They are installed in a
+virtual environment under build/, as `.ci/run` does, and its bin folder is put ahead in PATH:
+
+```
+python3 -m venv --system-site-packages build/venv && build/venv/bin/python -m pip install -r requirements.txt
+export PATH="$PWD/build/venv/bin:$PATH"
+```
+
+`make clean` removes the environment with the rest of build/.
 
 Records too long for CI run on the real-number model (design note "Real-number model"): `make model-records` runs
 the model bench at tt, then the gain over the band, linearity, calibration over 1000 draws and wake-up records, and
 their plots. `make crossings`, `make offset-100` and `make extracted-vs-schematic` run transistor benches outside
 CI at the crossings of the operating ranges, over 100 mismatch samples and with the core's schematic against its
-extraction. `make plots` draws the datasheet's wake-up and noise plots from the last sign-off run. Each record
-writes its page in doc/ with the date, the commit and the command that made it.
+extraction. Each record writes its page in doc/ with the date, the commit and the command that made it. Their run
+times have not been recorded.
 
-`.ci/run` installs the Python packages of requirements.txt in a virtual environment under build/ and calls `make test`.
+`make plots` draws the datasheet's wake-up and noise plots from the wake and noise runs at tt that `make` leaves
+in build/typical. It takes a few seconds and stops with a message when those runs are missing.
+
+`.ci/run` checks that the tools are installed, installs the Python packages of requirements.txt in a virtual
+environment under build/ and calls `make test`.
 
 The project needs ngspice 45 with XSPICE and the Icarus Verilog code model (d_cosim), Icarus Verilog, xschem, Yosys,
-Python 3 with numpy, matplotlib and pytest, the IHP SG13G2 kit under `PDK_ROOT` (default /opt/pdk), the OpenROAD flow scripts
-under `FLOW_HOME` (default /opt/orfs/flow) with OpenROAD and KLayout, and `signoff`, the sign-off
-command of this machine. `signoff run signoff/mixer.toml` runs every bench at the typical, slow and fast corners and
-holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. A row not
-yet met or a part not yet built stands in signoff/pending with its reason.
+Magic (the core's layout, and signoff's extraction), Python 3 with numpy, matplotlib and pytest, the IHP SG13G2 kit
+under `PDK_ROOT` (default /opt/pdk), the OpenROAD flow scripts under `FLOW_HOME` (default /opt/orfs/flow) with
+OpenROAD and KLayout, and `signoff`, the sign-off command of this machine. `signoff run signoff/mixer.toml` runs
+every bench at the typical, slow and fast corners and holds each figure to the specification. Its last line is the
+verdict, and only SIGNOFF PASS is signed off. A row not yet met or a part not yet built stands in signoff/pending
+with its reason.
 
 ## Layout of the repository
 
