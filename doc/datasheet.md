@@ -66,6 +66,184 @@ step settles in the collector RC and not in the closed-loop high-pass time const
 the search only, which centres the residual offset. With rst_n low the logic holds trim 16 with calibration off,
 and the analog path works at the mid code.
 
+## Simulating the macro
+
+The macro is the subcircuit `mixer` of spice/mixer.sp, with its ports in this order:
+
+```
+xmixer vcc gnd rf_p rf_n lo_p lo_n if_p if_n pd clk rst_n ready mixer
+```
+
+A testbench of our own runs in ngspice 45 with XSPICE and the Icarus Verilog code model. It needs:
+
+- the kit's `.spiceinit` (`$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit`) in the folder where ngspice runs,
+  with `PDK_ROOT` and `PDK=ihp-sg13g2` set, because it loads the kit's OSDI models (PSP MOS and r3_cmc);
+- the kit's corner libraries and standard cells (below);
+- `.param vdd`, the supply in volts, which the logic's bridges take their thresholds and levels from;
+- the nine leaf netlists that `make netlists` writes in build/netlist/ (rf_input, lo_input, mixer_core, core_tail,
+  if_filter, post_amp, trim_dac, comparator and bias);
+- spice/mixer.sp, which includes spice/wire_loads.sp (the estimated wire loads of every leaf but the core),
+  spice/cal_logic.sp (the logic in d_cosim behind the kit's standard cells) and spice/cal_logic_routed.sp;
+- build/logic/cal_cosim.vvp, which `make logic` compiles and the d_cosim model runs.
+
+For the drawn core, the extracted netlist (capacitance only) takes the place of build/netlist/mixer_core.spice.
+`make` leaves it in build/typical/netlists/mixer_core.spice.
+
+The corner libraries are those of a sign-off run's run.sp. At tt they are:
+
+```
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerDIO.lib dio_tt
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+```
+
+At slow the sections are mos_ss, res_wcs, cap_wcs, hbt_wcs and dio_ss, and at fast mos_ff, res_bcs, cap_bcs,
+hbt_bcs and dio_ff, with the supply and temperature of the corner table under Results. Mismatch runs use the
+`_mismatch` sections.
+
+ngspice expands environment variables in `.include` lines, so the project's files can be reached as `$ROOT/...`
+with `ROOT` set to the project's root. The d_cosim model in spice/cal_logic.sp gives its file as
+`$ROOT/build/logic/cal_cosim.vvp`, but ngspice lowercases that line and does not expand it, so Icarus opens the
+relative path `$root/build/logic/cal_cosim.vvp`. A link named `$root` to the project's root, in the folder where
+ngspice runs, serves it (`ln -s /path/to/project '$root'`). Any path written in its place must be lowercase, as
+the comment in spice/cal_logic.sp warns. signoff puts a link of its own in each run folder (`./cosimNNNN` in
+run.sp). Note that when Icarus can't open the file it says so on the first line of ngspice's output, and the run
+goes on without the logic. In the example below it then ended with trim4 low instead of high.
+
+`mixer_routed` has the same ports and puts the routed logic at transistor level in place of d_cosim, so that the
+logic's leakage is simulated. It is meant for power-down studies, and the deck must also include
+build/flow/cal_fsm_routed.spice, which `make flow` writes. benches/powerdown.sp is an example.
+
+The benches' sources and loads are in benches/ports.sp and can be reused:
+
+| Subcircuit | Pins | Use |
+|---|---|---|
+| rf_source | rf_p rf_n | two 50 ohm halves in antiphase, `emf` the open-circuit peak of each half at `freq` (915 MHz), a second tone with `emf2` at `freq2`, `acm` the AC drive for .ac and .noise |
+| rf_gated | rf_p rf_n enable | one tone, on while `enable` is high |
+| lo_source | lo_p lo_n | 905 MHz, 0.4 Vpp open circuit per pin from 50 ohm, 110 ps edges |
+| port_quiet | p n | 50 ohm from each pin to ground |
+| if_load | if_p if_n | 10 kohm in parallel with 1 pF |
+
+benches/reset_ties.sp adds `mixer_reset`, the analog part alone with the logic's outputs tied to their reset
+state by the kit's tie cells. Its ports are those of `mixer` without clk, rst_n and ready.
+
+The deck below runs 0.1 us at tt with the macro awake and the logic released from reset at 20 ns. It was run once
+at the commit that added it, with the schematic core, from a folder holding the kit's `.spiceinit` and the `$root`
+link (`ROOT=... PDK_ROOT=/opt/pdk PDK=ihp-sg13g2 ngspice -b example.sp`). It took about 30 s and printed 12.29 mW of
+supply power and 1.196 V of IF common mode, averaged from 50 to 100 ns, with trim4 high (trim code 16).
+
+```
+mixer example: 0.1 us at tt, awake, logic released from reset at 20 ns
+
+* KIT
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerDIO.lib dio_tt
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.temp 27
+.param vdd=1.5
+
+* MACRO
+.include $ROOT/build/netlist/rf_input.spice
+.include $ROOT/build/netlist/lo_input.spice
+.include $ROOT/build/netlist/mixer_core.spice
+.include $ROOT/build/netlist/core_tail.spice
+.include $ROOT/build/netlist/if_filter.spice
+.include $ROOT/build/netlist/post_amp.spice
+.include $ROOT/build/netlist/trim_dac.spice
+.include $ROOT/build/netlist/comparator.spice
+.include $ROOT/build/netlist/bias.spice
+.include $ROOT/spice/mixer.sp
+.include $ROOT/benches/ports.sp
+
+vcc vcc 0 {vdd}
+vpd pd 0 0
+vrst srst 0 pwl(0 0 20n 0 21n {vdd})
+rrst srst rst_n 50
+vclk sclk 0 pulse(0 {vdd} 10n 1n 1n 24n 50n)
+rclk sclk clk 50
+xdut vcc 0 rf_p rf_n lo_p lo_n if_p if_n pd clk rst_n ready mixer
+
+xrf rf_p rf_n rf_source emf=14.14m
+xlo lo_p lo_n lo_source
+xload if_p if_n if_load
+
+.options method=gear reltol=1e-3
+
+.control
+set num_threads=1
+tran 50p 0.1u
+meas tran idd avg i(vcc) from=50n to=100n
+let if_cm = (v(if_p) + v(if_n)) / 2
+meas tran if_cm_v avg if_cm from=50n to=100n
+let power_mw = -idd * 1.5 * 1000
+print power_mw if_cm_v
+print v(xdut.trim4)[length(time) - 1]
+.endc
+.end
+```
+
+## Real-number model
+
+rtl/mixer_model.sv is a SystemVerilog model of the whole macro for system simulation. It contains the state
+machine of rtl/cal_fsm.sv, which is compiled with it (`iverilog -g2012 ... rtl/mixer_model.sv rtl/cal_fsm.sv`).
+The design note "Real-number model" describes how it works and how it is checked.
+
+| Port | Type | Function |
+|---|---|---|
+| pd | input logic | power-down, high = asleep |
+| clk | input logic | 20 MHz from the system |
+| rst_n | input logic | asynchronous reset of the logic, low = reset |
+| rf | input real | differential RF voltage at the pins (V) |
+| lo | input real | differential LO voltage at the pins (V) |
+| if_out | output real | differential IF voltage at the pins (V) |
+| ready | output logic | high once the trim code is found and held |
+| trim[4:0] | output logic | trim code, for observation |
+
+The module parameters WAKE_CLOCKS (8), SETTLE_CLOCKS (16) and RECONNECT_CLOCKS (4) are the state machine's clock
+counts. Every other parameter is a variable set at time 0 by a plusarg of the same name (`+gm_s=6.9e-3`).
+
+| Parameter | Unit | Meaning | From block runs |
+|---|---|---|---|
+| gm_s | A/V | pair, RF pins to quad collectors with the quad held | yes |
+| quad_conversion |  | IF current per RF current through the switching quad | yes |
+| if_resistance_ohm | ohm | low-frequency transimpedance of the IF pole at the quad collectors | yes |
+| if_pole_hz | Hz | IF pole | yes |
+| post_amp_gain | V/V | quad collectors to IF pins, at the IF | yes |
+| post_amp_corner_hz | Hz | high-pass corner of the post-amplifier, loop closed | yes |
+| post_amp_hold_corner_hz | Hz | high-pass corner while fast_settle holds the bases | yes |
+| iip3_dbm | dBm | IIP3 at the pins, 100 ohm differential source | yes |
+| noise_density_v | V/rtHz | added DSB noise, input-referred | yes |
+| offset_v | V | IF offset at the mid code, half-LSB cell off | yes |
+| comparator_offset_v | V | comparator input at which its decision flips | no |
+| dac_step0_v to dac_step4_v | V | IF change as each trim bit turns on | yes |
+| dac_half_v | V | IF change as the half-LSB cell turns on | yes |
+| bias_tau_s | s | bias start-up, first order | yes |
+| wake_delay_s | s | RC that holds the logic asleep after pd falls | no |
+| comparator_delay_s | s | strobe to decision | no |
+| step_s | s | time step of the analog part | no |
+| noise_seed |  | seed of the added noise | no |
+
+The model bench (`signoff sim signoff/mixer.toml model --corner CORNER`) gives every parameter at its corner, the
+measured ones from block runs of the transistor netlists. It writes them to model.plusargs in its run folder,
+ready to pass to vvp, and `make model-parameters` runs it at tt into build/records/model/bench.
+
+## Layout
+
+Only the mixer core is drawn so far. It is 254.4 x 157.6 um (40,081 um2), with the pair and the quad
+common-centroid (design note "Mixer core layout", sections "Floorplan" and "Matching"), and the benches simulate
+its extracted netlist. The other blocks are not drawn yet: rf_input, lo_input, core_tail, if_filter, post_amp,
+trim_dac, comparator and bias are simulated as schematics with estimated wire loads. The logic is placed and
+routed by the OpenROAD flow on its own, but it is not yet assembled with the analog blocks. The macro therefore
+has no outline, pin placement or total area yet.
+
 ## Results
 
 The table comes from the `signoff run` of `.ci/run` named below it. Every bench drives the RF pins from 50 ohm,
@@ -75,6 +253,31 @@ the powerdown bench, which simulates the routed netlist at transistor level. The
 30 mismatch samples at tt, and pd_current is read at 85 C at each corner. The noise figure is an estimate from
 .noise, because ngspice has no periodic noise analysis. model_gain compares the real-number model with the
 transistor gain bench at the same corner.
+
+### Corners
+
+The specification's three corners are below, and every row is held at all of them except those with a figure at
+tt alone in the table. The MOS corner covers the low-voltage and high-voltage devices and sets the diodes' corner
+too. The offset rows run 30 mismatch samples with fixed seeds at tt.
+
+| Corner | MOS | HBT | Resistors | Capacitors | Supply | Temperature |
+|---|---|---|---|---|---|---|
+| tt | tt | typ | typ | typ | 1.5 V | 27 C |
+| slow | ss | wcs | wcs | wcs | 1.425 V | -20 C |
+| fast | ff | bcs | bcs | bcs | 1.575 V | 85 C |
+
+`make crossings` runs each block's shortest bench (startup, rf_port, if_chain, stability, powerdown, gain, iip3
+and wake), without mismatch samples, at the corners that cross the specification's ranges (records/crossings.toml).
+Its results are in the record named under "Records outside CI".
+
+| Crossing | MOS | HBT | Resistors | Capacitors | Supply | Temperature |
+|---|---|---|---|---|---|---|
+| slow_high_supply | ss | wcs | wcs | wcs | 1.575 V | -20 C |
+| fast_low_supply | ff | bcs | bcs | bcs | 1.425 V | 85 C |
+| slow_devices_fast_passives | ss | wcs | bcs | bcs | 1.425 V | 85 C |
+| fast_devices_slow_passives | ff | bcs | wcs | wcs | 1.575 V | -20 C |
+
+### Sign-off figures
 
 <!-- results table: begin -->
 | Row | Limit | tt | slow | fast | Unit | Source |
@@ -109,7 +312,41 @@ transistor gain bench at the same corner.
 
 Run: `.ci/run` on a clean clone with an empty HOME, 2026-12-24, commit a162613, 1552 s on 8 cores (a rerun at commit e222df9, which changes documentation only, gave the same figures in 1625 s). Both configurations gave SIGNOFF PASS, and the four planted faults (pair_tail_footer, sar_early_decision, dac_unit_width and the layout fault of signoff/mixer_core.toml) were caught. trim_range is a row of the project's own configuration, which the DAC fault aims at. scripts/results_table.py writes the table from the run's spec/values.csv.
 
+### Rows
+
+Every limit is the specification's, except trim_range, which is the project's own. The benches are in benches/
+and are configured in signoff/mixer.toml.
+
+| Row | What is measured, and how | Bench |
+|---|---|---|
+| gain | conversion gain from the RF pins to the differential IF pins, -30 dBm at 915 MHz, logic held in reset (trim code 16), from a 0.5 us transient with a drift fit | gain |
+| iip3 | IIP3 referred to the 50 ohm sources, from a two-tone transient at 915 and 917 MHz of -25 dBm each, read over 1 us, logic held in reset | iip3 |
+| nf_dsb | DSB noise figure, an estimate from .noise of the held-switched core and of the IF chain, with the conversion and folding factors | noise |
+| nf_dsb_stretch | the same figure against the stretch row, which gates nothing | noise |
+| quad_noise_3lo, quad_noise_5lo | noise density at the quad emitters near 3 and 5 times the LO, from the same .noise runs (reported) | noise |
+| rf_port_passive | least real part of the RF input impedance, differential and common mode, from .ac over 0.1 to 6 GHz | rf_port |
+| hp_corner | high-pass corner of the post-amplifier, from .ac with a test current into the quad collectors | if_chain |
+| offset | largest differential IF offset from ready on, or its settled value if larger, with the LO and RF pins quiet and the logic in d_cosim, over 30 mismatch samples | offset |
+| offset_precal | differential IF offset just before the trim search, in the same runs (reported) | offset |
+| wake | time from pd falling to ready high with the IF tone within 1 dB of its final level, whole macro with its logic in d_cosim and the LO running | wake |
+| function_typ, function | conversion gain over the last 0.2 us of the wake bench, after calibration, at tt and at every corner | wake |
+| power | supply power in operation, from the gain bench's supply current | gain |
+| pd_current | supply current asleep at 85 C, clock running, routed logic at transistor level (`mixer_routed`), averaged from 2 to 3 us after a supply ramp | powerdown |
+| vce_powerdown | largest collector-emitter voltage of any npn asleep | powerdown |
+| vce_wake | largest collector-emitter voltage of any npn during the wake bench | wake |
+| stability | least phase margin of the post-amplifier's loop and the bias cell's loop, each opened by double injection | stability |
+| startup | time for the bias cell's outputs to settle within 1% after power-up and after pd falls | startup |
+| model_gain | difference between the model's gain and the transistor gain bench at the same corner, with the model's parameters from block runs at that corner | model |
+| logic_bench | failures of the self-checking bench of the logic around the model, in Icarus | logic |
+| logic_reset | outputs of the logic unknown after reset, in Icarus | logic |
+| flow_violations | routing violations after the kit's stock OpenROAD flow | flow |
+| slack_slow, slack_fast | worst slack at the slow and fast Liberty corners with a 5% derate | flow |
+| trim_range | trim DAC range at the IF pins each way from the middle code, from the model bench's block runs | model |
+
 ## Curves
+
+`make plots` draws the wake-up and noise plots from the wake and noise runs at tt that `make` leaves in
+build/typical, which are the decks and the corner of the table's tt column.
 
 The wake-up at tt, from the wake bench of the same run (extracted core). The supply ramps up with pd high, pd
 falls at 0.2 us, the search runs from 1.56 to 2.06 us and ready rises at 2.26 us (2.06 us after pd), when the RF
