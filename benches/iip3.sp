@@ -19,7 +19,7 @@ xload if_p if_n if_load
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-tran 10p 1.5u 0 20p
+tran 10p 1.3u 0 20p
 wrdata iip3.txt v(rf_p) v(rf_n) v(if_p) v(if_n)
 .endc
 .end

@@ -172,7 +172,7 @@ spiceprefix=X
 Nx=1
 }
 C {lab_pin.sym} -80 0 0 1 {name=l4 lab=gnd}
-T {pair, 4 units at 0.14 mA} -470 100 0 0 0.18 0.18 {}
+T {pair, 4 units at 0.17 mA} -470 100 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} -280 -120 0 0 {name=RC7
 model=rppd
 spiceprefix=X
@@ -182,7 +182,7 @@ body=gnd
 w=4u
 l=7.4u
 }
-T {Rc 498 ohm, 0.29 V at 0.58 mA, sets A0 near 11} -265 -210 0 0 0.18 0.18 {}
+T {Rc 498 ohm, 0.35 V at 0.7 mA, sets A0 near 13} -265 -210 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} -980 50 3 0 {name=CF1
 model=cap_cmim
 spiceprefix=X
@@ -408,9 +408,9 @@ C {lab_wire.sym} -40 90 0 0 {name=l35 lab=ep}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 160 0 0 {name=M5
 model=sg13_lv_nmos
 spiceprefix=X
-ng=23
+ng=27
 m=1
-w=92u
+w=108u
 l=1u
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 250 0 0 {name=M5F
@@ -426,7 +426,7 @@ C {lab_pin.sym} -40 160 0 0 {name=l37 lab=ntail}
 C {lab_pin.sym} -40 250 0 0 {name=l38 lab=awake}
 C {lab_pin.sym} 0 160 0 1 {name=l39 lab=gnd}
 C {lab_pin.sym} 0 250 0 1 {name=l40 lab=gnd}
-T {pair tail 1.15 mA, 23 units, collectors at the IIP3 optimum at slow} 60 140 0 0 0.18 0.18 {}
+T {pair tail 1.4 mA, 27 units, for output IP3 within the collectors' headroom at slow} 60 140 0 0 0.18 0.18 {}
 T {footer of the pair tail, cuts its leakage asleep} 60 270 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -230 3 0 {name=SB
 model=sg13_lv_pmos

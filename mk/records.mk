@@ -3,11 +3,11 @@ RECORD_CORES ?= 6
 CROSSINGS := slow_high_supply,fast_low_supply,slow_devices_fast_passives,fast_devices_slow_passives
 CROSSING_BENCHES := startup rf_port if_chain stability powerdown gain iip3 wake
 
-.PHONY: crossings offset-100 extracted-vs-schematic
+.PHONY: crossings offset-100 iip3-mismatch extracted-vs-schematic
 
 crossings: build
 	$(PYTHON) scripts/sim_record.py --config records/crossings.toml --limits signoff/mixer.limits.toml \
-	  --out build/records/crossings --record crossings --title "Crossings of the operating ranges" \
+	  --limits signoff/mixer.toml --out build/records/crossings --record crossings --title "Crossings of the operating ranges" \
 	  --text "Each block's shortest bench at the corners that cross the specification's ranges: slow and fast \
 	process at the other end of the supply, and the passives against the transistors (records/crossings.toml)." \
 	  -- $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(RECORD_CORES)
@@ -17,6 +17,13 @@ offset-100: build
 	  --out build/records/offset-100 --record offset-100 --title "Offset over 100 mismatch samples" \
 	  --text "The offset bench at the typical corner with 100 mismatch samples in place of the 30 of CI." \
 	  -- offset --corner tt --samples 100 -j $(RECORD_CORES)
+
+iip3-mismatch: build
+	$(PYTHON) scripts/sim_record.py --config signoff/mixer.toml --limits signoff/mixer.limits.toml \
+	  --limits signoff/mixer.toml --out build/records/iip3-mismatch --record iip3-mismatch --title "IIP3 at slow over mismatch" \
+	  --text "The IIP3 bench at the slow corner with 8 fixed-seed mismatch samples, against the specification's \
+	-2 dBm and the -1 dBm of the project's iip3_margin row." \
+	  -- iip3 --corner slow --samples 8 -j $(RECORD_CORES)
 
 extracted-vs-schematic: build
 	$(PYTHON) scripts/sim_record.py --config signoff/mixer.toml --limits signoff/mixer.limits.toml \

@@ -35,7 +35,7 @@ def verdict(value, low, high, stretch):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--config", required=True)
-    parser.add_argument("--limits", required=True)
+    parser.add_argument("--limits", required=True, action="append", help="a file of [[spec]] rows; may be repeated")
     parser.add_argument("--out", required=True)
     parser.add_argument("--title", required=True)
     parser.add_argument("--text", default="")
@@ -80,7 +80,9 @@ def main():
     if args.compare_schematic:
         places.sort(key=lambda where: (where.rsplit(" ", 1)[0], where.endswith("extracted")))
 
-    bounds = limits(args.limits)
+    bounds = {}
+    for path in args.limits:
+        bounds.update(limits(path))
     lines = [args.title, "=" * len(args.title), ""]
     if args.text:
         lines += [args.text, ""]
