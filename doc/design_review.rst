@@ -181,3 +181,109 @@ the row says that the mixer core was extracted.
        runs 2.7 us and the powerdown bench 3 us, and the noise post-processing is linear. The whole run, with the
        model, the logic's bench and flow and every fault, took 1552 s at commit a162613 (design note "CI time").
      - time printed by .ci/run
+
+Review of the signed-off macro
+------------------------------
+
+The landing that drew the core, added the model, the logic's bench and flow, and the datasheet was read as a whole,
+with the noise bench's raw files split by device, the benches rerun at other corners and stimuli, the macro used
+from a clean clone as a new user would, and ``.ci/run`` run on a machine with a second load. Its cases S1 to S11
+are below, with figures from the extracted core unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The calibration switches SF7/SF8 (pMOS 4u/0.13u) sit in series with the follower bases inside the CF3/CF4
+       loop, so their channel noise reached the IF pins nearly one to one: 2.8 of 22.6 noise shares at tt. The
+       noise figure read 13.54 dB at tt and 14.28 dB at fast, over 14 dB there.
+     - risks nf_dsb, misses 14 dB at fast
+     - SF7/SF8 ten times wider, CF1..CF4 from 4 to 6 pF with RB7/RB8 from 60 to 40 kohm so that the base settling
+       against SETTLE is unchanged, and the pair tail from 1.0 to 1.4 mA (design note "Post-amplifier noise and
+       linearity"). 12.95, 12.42 and 13.80 dB at tt, slow and fast. The charge injection at the cal_en edge and
+       the base settling are in the design note "Post-amplifier calibration".
+     - noise bench at every corner (row nf_dsb_corners); offset, wake and stability benches
+   * - S2
+     - The DAC fault was caught by trim_range, which Python computes from the DAC's operating points, so no CI run
+       showed a circuit change moving a figure that the SystemVerilog model computes. trim_range was also the mean
+       of its two ends (81.5 mV at tt against 78.8 mV on the code-31 side).
+     - blocks the model's fault
+     - The model bench runs eight model wake-ups with the block runs' DAC steps, half-LSB cell and mid-code offset,
+       the offset stepped by an eighth of an LSB, and the row model_cal_residual holds the worst residual to
+       0.75 LSB. The fault dac_half_polarity puts the half-LSB switch's drain on the wrong IF pin and reads 1.39 to
+       1.40 LSB at every corner. trim_range is now the smaller end.
+     - model bench at every corner, faults dac_half_polarity and dac_unit_width
+   * - S3
+     - ``+gm=3.0e-3`` (a misspelt name) ran, exited 0 and gave the tt gain.
+     - risks model_gain at slow and fast
+     - The model stops with ``$fatal`` on a parameter without a plusarg unless ``+typical`` is given, and on any
+       plusarg that names neither a parameter nor one of the testbench's own. The model bench gives all 22
+       parameters. A run that starts awake starts with its bias settled, as the gain deck starts from its
+       operating point.
+     - tests/test_mixer_model.py (a parameter left out, a misspelt name, an unknown plusarg, bias at time 0),
+       model bench
+   * - S4
+     - In the extracted core lo_p coupled 4.15 fF to on and 1.36 fF to op, and lo_n the reverse, because the
+       mirrored strap order put lo_p beside on. That left 2.8 fF of differential LO coupling on op/on.
+     - cosmetic at 10 MHz, LO feedthrough
+     - The LO straps keep their places on both sides, so each LO line lies beside op on one side and beside on on
+       the other. The differential coupling is now -0.01 fF, and the layout note gives all four couplings.
+     - core's drc, lvs and pex (signoff/mixer_core.toml), scripts/lo_coupling.py on the extracted netlist
+   * - S5
+     - The noise bench held the quad with 0.59 V between its bases against a 0.177 V crest from lo_input. The held
+       estimate may also count a quad device's own noise twice.
+     - cosmetic, method
+     - The bench scales its hold current so that the held drop equals the crest that its own .ac run finds at the
+       quad bases (0.173 V held for a 0.176 V crest at tt). The double count is at most the frozen-phase term,
+       0.25 dB at tt (design note "Post-amplifier noise and linearity").
+     - noise bench, lo_base_swing_v and hold_drop_v
+   * - S6
+     - The powerdown bench used the netlist of ``make flow``, while the flow bench's rows came from a second flow
+       run in its own folder, and nothing compared the two.
+     - risks pd_current, flow rows
+     - The flow bench compares its routed netlist with that of build/flow and fails when they differ or either is
+       missing. ``make logic-test`` also runs cal_fsm_tb against the routed netlist with the kit's cell models.
+     - flow bench, ``make logic-test``, tests/test_same_netlist.py
+   * - S7
+     - On a machine with a second load the IIP3 bench (940 to 990 s quiet) ran past its 40 minutes at every
+       corner.
+     - risks every landing
+     - The IIP3 and gain benches tie the logic to its reset state with the kit's tie cells instead of running it
+       in d_cosim, and the IIP3 run stops at 1.3 us: 6 to 7.5 minutes a run. Every bench's time-out is at least
+       three times its quiet run (design note "CI time").
+     - .ci/run, doc/ci_time.rst
+   * - S8
+     - ``make`` printed nothing for 15 of its 16 minutes, then one line of figures without units or meaning.
+       ``make plots`` read another run folder than ``make`` writes, the README gave no venv step, and Magic was
+       neither named nor checked.
+     - ecosystem
+     - ``make`` names each stage and its log before it starts, runs the wake and noise benches at tt into
+       build/typical and ends with where the results are and what each figure means. ``make plots`` draws from
+       build/typical and stops with a message when a run is missing. The README gives the times and the venv step,
+       and names Magic, which .ci/run now checks.
+     - ``make`` after ``make clean`` (10 min 46 s on 8 cores), ``make plots`` with and without its runs
+   * - S9
+     - The datasheet defined neither the corners nor the rows, how to include the ``mixer`` subcircuit was found
+       only in code, and the core's area and the blocks not yet drawn were not stated. A user's own deck that
+       includes spice/mixer.sp ran without the logic and gave no error, because ngspice lowercases the d_cosim
+       path and leaves ``$ROOT`` in it unexpanded.
+     - ecosystem
+     - The datasheet has a section on simulating the macro (ports, files, the corner libraries, the ``$root``
+       link, ``mixer_routed``, the bench sources, an example deck), the model's ports and parameters, the drawn
+       area and the blocks not drawn, and the corners, crossings and a line for each row.
+     - the datasheet's example deck at tt (12.29 mW, IF common mode 1.196 V, trim code 16)
+   * - S10
+     - Eight fixed-seed mismatch samples of the IIP3 bench at slow read -1.49 to -2.05 dBm, one under -2 dBm. IIP3
+       followed the IF output common mode, so mismatch moved the IF chain's operating point.
+     - blocks iip3 over mismatch
+     - The post-amplifier's output IP3 raised (S1), with the row iip3_margin at -1 dBm for room.
+       @S10@
+     - iip3 bench at every corner (rows iip3 and iip3_margin), ``make iip3-mismatch``
+   * - S11
+     - @S11@
