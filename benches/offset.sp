@@ -38,7 +38,9 @@ set wr_vecnames
 set numdgt=12
 save v(vcc) v(if_p) v(if_n) v(ready) v(xdut.half) v(cmp_p) v(cmp_n) v(cmp_out)
 + v(xdut.trim0) v(xdut.trim1) v(xdut.trim2) v(xdut.trim3) v(xdut.trim4)
-tran 1n 4.3u 0 2n
+* Ready rises near 2.26 us. A residual of a few tenths of a millivolt settles with a time constant near
+* 2 us, too slow for the post-processing's fit over a 2 us hold, so the run holds 3 us.
+tran 1n 5.3u 0 2n
 let vth = v(vcc)[0] / 2
 let vdiff = v(if_p) - v(if_n)
 
