@@ -87,6 +87,8 @@ The changes of attempt 4:
   to 0.03 mV above the old 5 us reading, which was still settling. The second comparator is strobed only over the
   36 clock periods of its sweep, since its decisions had more than doubled the run time; its offset is now read in steps of
   0.33 mV instead of 0.09 mV.
+- With the resized post-amplifier the offset bench holds 3 us after ready, because a 2 us hold left two samples
+  of small residual unread (the note on calibration with the resized post-amplifier).
 - The gain bench fits a cubic drift out of the IF together with the tone, as the IIP3 bench does, and reads 0.3 to
   0.5 us of a 0.5 us run. The post-amplifier's settling from its operating point had leaked into the 10 MHz bin and
   read 0.14 dB high (design note "Gain window"), so the gain row now prints the drift-free figure. The model bench

@@ -31,7 +31,7 @@ Fix
 - The remaining step is the residual itself. After ready the IF starts near 0.3 of the settled offset and moves
   towards it with the closed-loop high-pass time constant (about 1.3 us at tt), never past it. The offset bench
   of the runs below therefore took the largest IF differential from ready to 5 us after ready, which reads the
-  settled value within 1%, and printed the value at ready as offset_ready_mv. The bench now holds 2 us after ready
+  settled value within 1%, and printed the value at ready as offset_ready_mv. The bench now holds 3 us after ready
   and fits the settling with one exponential (see the note on CI time).
 
 Results
