@@ -431,9 +431,9 @@ T {footer of the pair tail, cuts its leakage asleep} 60 270 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -230 3 0 {name=SB
 model=sg13_lv_pmos
 spiceprefix=X
-ng=1
+ng=2
 m=1
-w=1u
+w=10u
 l=0.13u
 }
 C {lab_pin.sym} -30 -250 0 0 {name=l41 lab=fb7}
@@ -441,7 +441,8 @@ C {lab_pin.sym} 30 -250 0 1 {name=l42 lab=fb8}
 C {lab_pin.sym} 0 -210 3 0 {name=l43 lab=cal_en_n}
 C {lab_pin.sym} 0 -250 1 0 {name=l44 lab=vcc}
 T {During calibration both followers see the IF midpoint,
-so each free plate already carries its own follower offset and reconnection leaves no step.} -330 -420 0 0 0.18 0.18 {}
+so each free plate already carries its own follower offset and reconnection leaves no step.
+SB 10u (about 200 ohm) against RF7/RF8, so that under 0.3% of a trim step reaches the bases during the search.} -330 -420 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -620 480 0 0 {name=MP1
 model=sg13_lv_pmos
 spiceprefix=X

@@ -283,7 +283,16 @@ are below, with figures from the extracted core unless a row says otherwise.
        followed the IF output common mode, so mismatch moved the IF chain's operating point.
      - blocks iip3 over mismatch
      - The post-amplifier's output IP3 raised (S1), with the row iip3_margin at -1 dBm for room.
-       @S10@
+       Eight fixed-seed samples at slow now read @S10RANGE@ (record "IIP3 at slow over mismatch").
      - iip3 bench at every corner (rows iip3 and iip3_margin), ``make iip3-mismatch``
    * - S11
-     - @S11@
+     - The IF was still settling when calibration started and after ready. In the worst sample of another draw it
+       read -1.2 mV at ready and -3.9 mV later, and two of 30 samples ended worse than before calibration.
+     - risks offset
+     - After ready the IF only approaches the offset that the search left, with the closed-loop high-pass time
+       constant, and the charge injection of the wider SF7/SF8 is under 0.01 mV. The search itself misread,
+       because SB (1u, about 2 kohm) passed 2.1% of each trim step to the bases, which returned with about 300 ns.
+       SB is now 10u/0.13u, and the worst sample at tt after calibration is 3.87 mV (design note "Calibration with
+       the resized post-amplifier"). The offset bench holds 3 us after ready, and its measure bounds a sample
+       whose fit leaves under 0.5 mV to go instead of refusing it.
+     - offset bench, 30 samples at tt in CI; tests/test_offset.py

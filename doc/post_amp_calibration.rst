@@ -258,16 +258,56 @@ over code 17 (-0.87 mV). The wider SB gave code 17, but the wider SB with SETTLE
 1.7 mV comes from elsewhere in this sample, most likely the comparator's own offset (0.9 mV sigma), which the
 bench does not measure.
 
-Proposed changes
-----------------
+Wider SB
+--------
 
-These were tried only in working copies of single samples and are not in the design:
+SB is now 10u/0.13u with 2 fingers, so that the loop is open during the search. It is off in operation, where it
+adds about 10 to 15 fF of overlap and junction capacitance on each follower input. SETTLE stays at 16 clocks,
+because the wider SB alone brings the two worst samples to the right code and a longer SETTLE costs 0.45 us of
+wake-up. Figures with the wider SB, extracted core, at the commit that made it (``signoff sim
+signoff/mixer.toml BENCH --corner CORNER``):
 
-- SB at 10u/0.13u with 2 fingers, so that the loop is open during the search. SB is off in operation, where we
-  estimate that it adds 10 to 15 fF of overlap and junction capacitance on each IF pin, beside the 1 pF load. The offset bench over 30 samples, the stability and noise
-  benches, and the wake bench at every corner must be rerun with it.
-- If a margin on the base settling is wanted as well, SETTLE of 25 clocks in the state machine (wake-up near
-  2.6 us).
+.. list-table::
+   :header-rows: 1
 
-Seed 26 with the drawn sizes read -3.01 mV (code 20) at slow and -6.47 mV (code 22) at fast in working copies.
-CI runs mismatch at tt only, so these are outside the offset row. We did not rerun them with the changes above.
+   * - Bench
+     - tt
+     - slow
+     - fast
+   * - offset after calibration, worst of 30 samples
+     - 3.87 mV
+     - not run
+     - not run
+   * - offset before calibration, largest of 30
+     - 26.5 mV
+     - not run
+     - not run
+   * - wake_us
+     - 2.15
+     - 2.15
+     - 2.10
+   * - base_diff_error_mv over the search
+     - -0.039
+     - -0.035
+     - -0.038
+   * - gain after wake-up
+     - 9.09 dB
+     - 9.84 dB
+     - 8.00 dB
+   * - post-amplifier loop phase margin
+     - 58.0 deg
+     - 56.1 deg
+     - 61.1 deg
+   * - noise figure estimate
+     - not rerun
+     - not rerun
+     - 13.74 dB
+
+The base difference that moves during the search fell from about 0.11 to 0.04 mV at every corner. One sample of
+the 30 (sample 22, 0.10 mV at ready) drifts by a few hundredths of a millivolt per microsecond through the whole
+hold, too slowly for the fit to find its settled value. The offset measure now takes such a sample when the fit
+leaves less than 0.5 mV to go, and then counts the last magnitude plus all of that, 0.29 mV here. A larger drift is
+still refused.
+
+Seed 26 with the first sizes read -3.01 mV (code 20) at slow and -6.47 mV (code 22) at fast in working copies.
+CI runs mismatch at tt only, so these are outside the offset row. We did not rerun them with the wider SB.

@@ -28,13 +28,14 @@ def settling_fit(x, y, tau_min, tau_max):
     return a, b, tau
 
 
-def offset_after_ready(t, v_if_diff, t_ready, skip=0.1e-6, min_hold=1.5e-6):
+def offset_after_ready(t, v_if_diff, t_ready, skip=0.1e-6, min_hold=1.5e-6, bound=0.5e-3):
     """The IF offset from ready on, and the value that it settles to.
 
     After ready the IF relaxes towards its settled offset with the post-amplifier's high-pass time constant.
     A single exponential fitted from skip after ready to the end gives the settled value, and the offset is
     the largest magnitude of the waveform and of that settled value. A time constant longer than the hold
-    leaves the settled value unknown, which is an error.
+    leaves the settled value unknown, which is an error, unless the fit leaves less than bound to go: then the
+    offset is also at least the last magnitude plus all that is left to go.
     """
     t, v = check_trace(t, v_if_diff)
     if not np.all(np.isfinite(v)):
@@ -53,11 +54,14 @@ def offset_after_ready(t, v_if_diff, t_ready, skip=0.1e-6, min_hold=1.5e-6):
     span = float(x[-1] - x[0])
     settled, step, tau = settling_fit(x, y, span / 200, span * 20)
     still_moving = abs(step) * np.exp(-x[-1] / tau)
+    largest = max(float(np.max(np.abs(v[after]))), abs(settled))
     if tau > span and still_moving > 0.01 * max(abs(settled), 1e-6):
-        raise MeasureError(f"the IF is still moving at the end (time constant {tau * 1e6:.3g} us over a "
-                           f"{hold * 1e6:.3g} us hold), so its settled value is unknown")
+        if still_moving >= bound:
+            raise MeasureError(f"the IF is still moving at the end (time constant {tau * 1e6:.3g} us over a "
+                               f"{hold * 1e6:.3g} us hold), so its settled value is unknown")
+        largest = max(largest, abs(float(y[-1])) + still_moving)
     return {
-        "offset_v": max(float(np.max(np.abs(v[after]))), abs(settled)),
+        "offset_v": largest,
         "settled_v": float(settled),
         "tau_s": float(tau),
         "hold_s": hold,

@@ -54,6 +54,7 @@ def main():
     places = []
     commands = []
     endings = []
+    spreads = []
     for label, extra in runs:
         out = Path(args.out) / label if label else Path(args.out)
         command = ["signoff", "sim", args.config, *sim, *extra, "--out", str(out)]
@@ -62,6 +63,7 @@ def main():
         out.mkdir(parents=True, exist_ok=True)
         (out / "sim.log").write_text(result.stdout + result.stderr)
         endings.append((result.returncode, (result.stdout.strip().splitlines() or ["(none)"])[-1]))
+        spreads += [line for line in result.stdout.splitlines() if " mismatch: " in line]
         values = out / "spec" / "values.csv"
         if not values.exists():
             print(f"sim_record: signoff sim wrote no figures (exit {result.returncode}); see {out}/sim.log",
@@ -104,6 +106,11 @@ def main():
             else:
                 lines.append("     - not run")
     lines.append("")
+    if spreads:
+        lines += ["The table gives the nominal sample. Over the mismatch samples signoff sim printed each figure's "
+                  "least and greatest value and its sigma::", ""]
+        lines += ["    " + line for line in spreads]
+        lines.append("")
     Path(f"doc/{args.record}.rst").write_text("\n".join(lines))
     return 0
 

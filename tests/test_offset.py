@@ -85,6 +85,24 @@ def test_slow_settling_is_refused():
         offset_after_ready(t, v, T_READY)
 
 
+def test_small_slow_drift_is_bounded():
+    # 0.12 mV at ready drifting towards -0.13 mV with 14 us: the fit leaves about 0.2 mV to go, so the offset is
+    # the last magnitude plus that, whichever the sign.
+    for sign in (1, -1):
+        t, v = settling(sign * 0.12e-3, sign * -0.13e-3, tau=14e-6)
+        result = offset_after_ready(t, v, T_READY)
+        left = 0.25e-3 * np.exp(-(t[-1] - T_READY) / 14e-6)
+        assert result["offset_v"] == pytest.approx(abs(v[-1]) + left, rel=0.05)
+        assert result["offset_v"] < 0.35e-3
+
+
+def test_slow_drift_over_the_bound_is_refused():
+    # The same drift ten times larger leaves about 2 mV to go.
+    t, v = settling(1.2e-3, -1.3e-3, tau=14e-6)
+    with pytest.raises(MeasureError, match="still moving"):
+        offset_after_ready(t, v, T_READY)
+
+
 def test_short_hold_is_refused():
     t, v = settling(0.5e-3, 3.0e-3, stop=3.0e-6)
     with pytest.raises(MeasureError, match="short of"):
