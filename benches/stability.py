@@ -52,7 +52,8 @@ alter @i.xdut.xanalog.xpost.iinj8[acmag] = 0.5
 alter vinj acmag = 0
 alter iinj acmag = 1
 ac dec 100 10k 20g
-let ti_post = (i(v.xdut.xanalog.xpost.vinj7) - i(v.xdut.xanalog.xpost.vinj8)) / (i(v.xdut.xanalog.xpost.vsense7) - i(v.xdut.xanalog.xpost.vsense8))
+let ti_injected = i(v.xdut.xanalog.xpost.vinj7) - i(v.xdut.xanalog.xpost.vinj8)
+let ti_post = ti_injected / (i(v.xdut.xanalog.xpost.vsense7) - i(v.xdut.xanalog.xpost.vsense8))
 let ti_bias = i(vinj) / i(vsense)
 let tpost = (ac1.tv_post * ti_post - 1) / (ac1.tv_post + ti_post + 2)
 let tbias = (ac1.tv_bias * ti_bias - 1) / (ac1.tv_bias + ti_bias + 2)
