@@ -1,58 +1,72 @@
 CI time
 =======
 
-The specification aims CI at 30 minutes. The clean-clone ``.ci/run`` at commit a162613 (8 cores, empty HOME) took
-1552 s: 81 s for the build, then 1215 s for the benches of signoff/mixer.toml and 253 s for its three planted
-faults, with the tests and signoff/mixer_core.toml running beside them. Every row and fault gave the same verdict as
-in the 2865 s run at commit 445a83f. A second clean-clone run at commit e222df9, which changes documentation and
-signoff/pending only, gave the same figures in 1625 s.
+The specification aims CI at 30 minutes. The clean-clone ``.ci/run`` at commit bdbf922 (8 cores, empty HOME, no
+other load) took 1795 s: about 90 s for the build and the tests, then 1372 s for the benches of signoff/mixer.toml
+and 334 s for its four planted faults, with signoff/mixer_core.toml running beside them. That is 5 s under the aim.
+The run before the post-amplifier was resized took 1552 s at commit a162613. Since then the noise bench runs at
+three corners, the offset bench holds 3 us after ready instead of 2 us, the model bench runs eight model wake-ups,
+and a fourth fault reruns the model bench at every corner, while the IIP3 runs got shorter.
 
 Where the time goes
 -------------------
 
-Each ngspice run of the whole macro solves about 2250 equations, and loading the HBT and MOS models takes 80% of
+Each ngspice run of the whole macro solves about 2250 equations, and loading the HBT and MOS models takes most of
 its time. Wherever the 905 MHz LO runs, the time step follows the LO edges (14 ps on the edges, 43 ps on the flat
-tops), so those runs cost about 4 minutes a microsecond on a loaded machine. signoff starts the runs in the order
-of the specification's rows, on 8 slots, and each fault gets 2 cores.
+tops). signoff starts the runs in the order of the specification's rows, on 8 slots, and each fault gets 2 cores.
+
+The table gives each run's time in the CI run at bdbf922, with 8 runs at once, and the time-out that
+signoff/mixer.toml sets (``minutes``; signoff's default is 30 minutes). Quiet runs of the same benches on this
+machine took 600 to 740 s for the wake bench, 340 to 450 s for the IIP3 bench, about 100 s for the gain bench and
+about 125 s for the model bench, so every time-out is at least three times the quiet run.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Runs
-     - Seconds a run (a162613)
-     - Seconds a run (445a83f)
-   * - iip3 (1.5 us, reltol 1e-4)
-     - 3
-     - 940 to 990
-     - 980 to 1050
+     - Seconds a run in CI
+     - Time-out
    * - wake (2.7 us)
      - 3
-     - 670 to 760
-     - 870 to 940
-   * - offset
-     - 30 samples at tt
-     - about 60
-     - about 140
+     - 755 to 916
+     - 40 min
+   * - iip3 (1.3 us, reltol 1e-4, logic tied off)
+     - 3
+     - 385 to 420
+     - 35 min
    * - model
      - 3
-     - 140 to 180
-     - 510 to 560
-   * - gain
+     - 227 to 239
+     - 10 min
+   * - flow
+     - 1
+     - 148
+     - 10 min
+   * - gain (0.5 us, logic tied off)
      - 3
-     - 140 to 170
-     - 460 to 530
+     - 128 to 138
+     - 10 min
    * - powerdown
      - 6
-     - 55 to 70
-     - 100 to 155
+     - 64 to 114
+     - 30 min
    * - noise
+     - 3
+     - 68 to 78
+     - 30 min
+   * - offset (3 us after ready)
+     - 30 samples at tt
+     - 62 to 82
+     - 10 min
+   * - logic
      - 1
-     - 36
-     - 157
-
-The wake bench starts once the offset samples have been handed out, at 446 s, and ends last, at 1214 s. The DAC
-fault reruns the model bench at three corners on its 2 cores, 250 s.
+     - 46
+     - 30 min
+   * - rf_port, if_chain, stability, startup
+     - 3 each
+     - 1 to 4
+     - 30 min
 
 Attempts
 --------
@@ -78,6 +92,12 @@ Attempts
    * - 4
      - Each run shortened to what its figure needs, listed below
      - 1552 s at commit a162613
+   * - 5
+     - The IIP3 and gain benches tie the logic to its reset state with the kit's tie cells instead of running it in
+       d_cosim, and the IIP3 run stops at 1.3 us and reads from 0.3 us (design note "Post-amplifier noise and
+       linearity"): 385 to 420 s a run instead of 940 to 990 s
+     - 1795 s at commit bdbf922, with three more noise runs, a longer offset hold, the model's wake-ups and a
+       fourth fault added
 
 The changes of attempt 4:
 

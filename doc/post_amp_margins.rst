@@ -47,7 +47,8 @@ Noise
 The noise bench now holds the quad at the LO crest that lo_input delivers between the bases (0.176 V at tt) instead
 of 0.59 V, which by itself moves the estimate from 13.54 to 13.59 dB at tt. Figures are from ``signoff sim
 signoff/mixer.toml noise --corner CORNER`` on the extracted core, the other blocks as schematics, at commit
-6a425b7 (attempt 1) and after the pair tail change (final).
+6a425b7 (attempt 1), after the pair tail change, and in the clean-clone CI run at bdbf922 with SB widened for the
+calibration (design note "Calibration with the resized post-amplifier").
 
 .. list-table::
    :header-rows: 1
@@ -64,10 +65,14 @@ signoff/mixer.toml noise --corner CORNER`` on the extracted core, the other bloc
      - 12.94 dB
      - 12.42 dB
      - 13.80 dB
-   * - final, pair tail 27 units
+   * - pair tail 27 units
      - 12.95 dB
      - 12.42 dB
      - 13.80 dB
+   * - final, SB widened as well (CI run at bdbf922)
+     - 12.92 dB
+     - 12.40 dB
+     - 13.74 dB
 
 The post-amplifier's own share at tt fell from 4.53 to 2.01 and the base-bias and base shot shares from 1.39 to
 0.94. The quad (4.91) and the folding from 3 and 5 LO (3.48) are now the largest terms.
@@ -139,9 +144,10 @@ nearer to the bases. At slow the collectors sit at 1.06 V, 0.235 V under the bas
 The cold crossing stays at -1.32 dBm against the -1 dBm aim after the three attempts above, and is listed in
 signoff/pending. The specification's -2 dBm is met there with the core extracted, which it was not before.
 
-Other figures of the final circuit at tt, slow and fast (``signoff sim``, extracted core): gain 9.08, 9.84 and
-7.99 dB, power 12.77 mW at tt, post-amplifier loop phase margin 58.1, 56.2 and 61.1 deg, high-pass corner 0.124,
-0.112 and 0.138 MHz.
+The clean-clone CI run at bdbf922 (extracted core, other blocks schematic) gives IIP3 0.48, -0.40 and 2.02 dBm at
+tt, slow and fast, gain 9.08, 9.84 and 7.99 dB, power 12.77 mW at tt, post-amplifier loop phase margin 58.0, 56.1
+and 61.1 deg, and high-pass corner 0.124, 0.112 and 0.138 MHz. Eight mismatch samples at slow read -0.73 to
++0.15 dBm (record "IIP3 at slow over mismatch").
 
 The tail change also shortened the IIP3 bench. The logic is now tied to its reset state through the kit's tie
 cells instead of running in d_cosim, and the run stops at 1.3 us, reading from 0.3 us with the drift fitted out. On

@@ -10,7 +10,8 @@ from pathlib import Path
 BEGIN = "<!-- results table: begin -->"
 END = "<!-- results table: end -->"
 CORNERS = ("tt", "slow", "fast")
-SOURCES = {"model.gain_error_db": "model against the extracted core", "model": "block runs of the model bench",
+SOURCES = {"model.gain_error_db": "model against the extracted core",
+           "model.cal_residual_lsb": "model with the block runs' parameters", "model": "block runs of the model bench",
            "logic": "RTL in Icarus", "flow": "routed logic"}
 
 

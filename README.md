@@ -40,35 +40,38 @@ curves and the records made outside CI.
 <!-- results table: begin -->
 | Row | Limit | tt | slow | fast | Unit | Source |
 |---|---|---|---|---|---|---|
-| gain | ≥ 6 | 8.74 | 9.46 | 7.6 | dB | extracted core, other blocks schematic |
-| iip3 | ≥ -2 | -0.487 | -1.86 | 1.19 | dBm | extracted core, other blocks schematic |
-| nf_dsb | ≤ 14 | 13.5 |  |  | dB | extracted core, other blocks schematic |
-| nf_dsb_stretch | ≤ 11 (stretch) | 13.5 |  |  | dB | extracted core, other blocks schematic |
+| gain | ≥ 6 | 9.08 | 9.84 | 7.99 | dB | extracted core, other blocks schematic |
+| iip3 | ≥ -2 | 0.479 | -0.398 | 2.02 | dBm | extracted core, other blocks schematic |
+| nf_dsb | ≤ 14 | 12.9 |  |  | dB | extracted core, other blocks schematic |
+| nf_dsb_stretch | ≤ 11 (stretch) | 12.9 |  |  | dB | extracted core, other blocks schematic |
 | quad_noise_3lo | reported | 1.3 |  |  | nV/rtHz | extracted core, other blocks schematic |
 | quad_noise_5lo | reported | 1.02 |  |  | nV/rtHz | extracted core, other blocks schematic |
 | rf_port_passive | ≥ 0 | 22.3 | 24.1 | 20.4 | ohm | extracted core, other blocks schematic |
-| hp_corner | ≤ 2 | 0.161 | 0.145 | 0.176 | MHz | extracted core, other blocks schematic |
-| offset | ≤ 10 | 0.121 to 4.73 |  |  | mV | extracted core, other blocks schematic |
-| offset_precal | reported | 0.102 to 20.9 |  |  | mV | extracted core, other blocks schematic |
+| hp_corner | ≤ 2 | 0.124 | 0.112 | 0.138 | MHz | extracted core, other blocks schematic |
+| offset | ≤ 10 | 0.0563 to 3.87 |  |  | mV | extracted core, other blocks schematic |
+| offset_precal | reported | 0.224 to 26.5 |  |  | mV | extracted core, other blocks schematic |
 | wake | ≤ 3 | 2.15 | 2.15 | 2.1 | us | extracted core, other blocks schematic |
-| function_typ | ≥ 6 | 8.75 |  |  | dB | extracted core, other blocks schematic |
-| function | ≥ 6 | 8.75 | 9.48 | 7.61 | dB | extracted core, other blocks schematic |
-| power | ≤ 14 | 12.3 |  |  | mW | extracted core, other blocks schematic |
-| pd_current | ≤ 1 | 0.117 | 0.0317 | 0.516 | uA | extracted core, other blocks schematic |
-| vce_powerdown | ≤ 1.5 | 0.741 | 0.841 | 0.619 | V | extracted core, other blocks schematic |
-| vce_wake | ≤ 1.5 | 1.3 | 1.37 | 1.38 | V | extracted core, other blocks schematic |
-| stability | ≥ 45 | 69 | 65.7 | 71 | deg | extracted core, other blocks schematic |
+| function_typ | ≥ 6 | 9.09 |  |  | dB | extracted core, other blocks schematic |
+| function | ≥ 6 | 9.09 | 9.84 | 8 | dB | extracted core, other blocks schematic |
+| power | ≤ 14 | 12.8 |  |  | mW | extracted core, other blocks schematic |
+| pd_current | ≤ 1 | 0.121 | 0.0331 | 0.531 | uA | extracted core, other blocks schematic |
+| vce_powerdown | ≤ 1.5 | 0.74 | 0.838 | 0.618 | V | extracted core, other blocks schematic |
+| vce_wake | ≤ 1.5 | 1.35 | 1.38 | 1.38 | V | extracted core, other blocks schematic |
+| stability | ≥ 45 | 58 | 56.1 | 61.1 | deg | extracted core, other blocks schematic |
 | startup | ≤ 1 | 0.314 | 0.193 | 0.176 | us | extracted core, other blocks schematic |
-| model_gain | ≤ 0.5 | 0.147 | 0.394 | 0.0794 | dB | model against the extracted core |
+| model_gain | ≤ 0.5 | 0.164 | 0.388 | 0.025 | dB | model against the extracted core |
 | logic_bench | ≤ 0 | 0 |  |  |  | RTL in Icarus |
 | logic_reset | ≤ 0 | 0 |  |  |  | RTL in Icarus |
 | flow_violations | ≤ 0 | 0 |  |  |  | routed logic |
 | slack_slow | ≥ 0 | 0.275 |  |  | ns | routed logic |
 | slack_fast | ≥ 0 | 0.126 |  |  | ns | routed logic |
-| trim_range | ≥ 60 | 81.5 | 76.9 | 85.4 | mV | block runs of the model bench |
+| trim_range | ≥ 60 | 78.5 | 74.1 | 82.1 | mV | block runs of the model bench |
+| model_cal_residual | ≤ 0.75 | 0.515 | 0.524 | 0.51 | LSB | model with the block runs' parameters |
+| iip3_margin | ≥ -1 | 0.479 | -0.398 | 2.02 | dBm | extracted core, other blocks schematic |
+| nf_dsb_corners | ≤ 14 | 12.9 | 12.4 | 13.7 | dB | extracted core, other blocks schematic |
 <!-- results table: end -->
 
-Run: `.ci/run` on a clean clone with an empty HOME, 2026-12-24, commit a162613, 1552 s on 8 cores (a rerun at commit e222df9, which changes documentation only, gave the same figures in 1625 s). Both configurations gave SIGNOFF PASS, and the four planted faults (pair_tail_footer, sar_early_decision, dac_unit_width and the layout fault of signoff/mixer_core.toml) were caught. trim_range is a row of the project's own configuration, which the DAC fault aims at. scripts/results_table.py writes the table from the run's spec/values.csv.
+Run: `.ci/run` on a clean clone with an empty HOME, 2026-12-24, commit bdbf922, 1795 s on 8 cores. Both configurations gave SIGNOFF PASS, and the five planted faults (pair_tail_footer, sar_early_decision, dac_unit_width, dac_half_polarity and the layout fault of signoff/mixer_core.toml) were caught. trim_range, model_cal_residual, iip3_margin and nf_dsb_corners are rows of the project's own configuration: the two DAC faults aim at the first two, and the last two hold IIP3 1 dB over the specification's limit and the noise estimate to 14 dB at every corner. scripts/results_table.py writes the table from the run's spec/values.csv.
 
 ## Use
 
@@ -76,7 +79,7 @@ Two commands do all the set-up on a machine with the tools below. The times are 
 
 ```
 make          # about 11 minutes: builds the netlists, the logic through its flow and the core's layout, then runs the whole macro at typical
-make test     # about 26 minutes in CI: builds, tests the measurement code and the logic, runs signoff, prints signoff/pending
+make test     # about 30 minutes in CI: builds, tests the measurement code and the logic, runs signoff, prints signoff/pending
 ```
 
 `make` prints each stage, with the log that it writes, before the stage starts. After `make clean`, `time make`
@@ -85,8 +88,8 @@ of it and the last stage, `signoff sim signoff/mixer.toml wake noise --corner tt
 rest. That stage runs the whole macro with its logic through wake-up and calibration (wake bench) and the noise
 estimate at tt, with the core extracted and every other block its schematic. `make` then says where the results
 are and what each printed figure means, with the row of the specification that holds it. Only `signoff run`
-judges the rows, so signoff sim ends with "Not a sign-off". The two CI runs named under Results, which call `make test`,
-took 1552 s and 1625 s.
+judges the rows, so signoff sim ends with "Not a sign-off". The CI run named under Results, which calls `make test`,
+took 1795 s.
 
 `make test` and `make plots` need pytest and matplotlib, which the system python lacks. They are installed in a
 virtual environment under build/, as `.ci/run` does, and its bin folder is put ahead in PATH:
@@ -100,10 +103,11 @@ export PATH="$PWD/build/venv/bin:$PATH"
 
 Records too long for CI run on the real-number model (design note "Real-number model"): `make model-records` runs
 the model bench at tt, then the gain over the band, linearity, calibration over 1000 draws and wake-up records, and
-their plots. `make crossings`, `make offset-100` and `make extracted-vs-schematic` run transistor benches outside
-CI at the crossings of the operating ranges, over 100 mismatch samples and with the core's schematic against its
-extraction. Each record writes its page in doc/ with the date, the commit and the command that made it. Their run
-times have not been recorded.
+their plots. `make crossings`, `make offset-100`, `make iip3-mismatch` and `make extracted-vs-schematic` run transistor
+benches outside CI at the crossings of the operating ranges, over 100 mismatch samples of the offset, over 8
+mismatch samples of IIP3 at slow (about 15 minutes) and with the core's schematic against its extraction. Each
+record writes its page in doc/ with the date, the commit and the command that made it. Only the IIP3 record has
+been run with the resized post-amplifier; the other pages name the older commits that made them.
 
 `make plots` draws the datasheet's wake-up and noise plots from the wake and noise runs at tt that `make` leaves
 in build/typical. It takes a few seconds and stops with a message when those runs are missing.

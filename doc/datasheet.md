@@ -248,8 +248,9 @@ has no outline, pin placement or total area yet.
 
 The table comes from the `signoff run` of `.ci/run` named below it. Every bench drives the RF pins from 50 ohm,
 runs the LO as above and loads the IF pins with 10 kohm and 1 pF. The mixer core is its extracted layout
-(capacitance only) in every bench, and every other block is its schematic. The logic runs in d_cosim, except in
-the powerdown bench, which simulates the routed netlist at transistor level. The offset rows give the range over
+(capacitance only) in every bench, and every other block is its schematic. The logic runs in d_cosim in the wake
+and offset benches, and the powerdown bench simulates the routed netlist at transistor level. The gain, IIP3,
+noise and small-signal benches tie the logic's outputs to its reset state (trim code 16) with the kit's tie cells. The offset rows give the range over
 30 mismatch samples at tt, and pd_current is read at 85 C at each corner. The noise figure is an estimate from
 .noise, because ngspice has no periodic noise analysis. model_gain compares the real-number model with the
 transistor gain bench at the same corner.
@@ -282,46 +283,52 @@ Its results are in the record named under "Records outside CI".
 <!-- results table: begin -->
 | Row | Limit | tt | slow | fast | Unit | Source |
 |---|---|---|---|---|---|---|
-| gain | ≥ 6 | 8.74 | 9.46 | 7.6 | dB | extracted core, other blocks schematic |
-| iip3 | ≥ -2 | -0.487 | -1.86 | 1.19 | dBm | extracted core, other blocks schematic |
-| nf_dsb | ≤ 14 | 13.5 |  |  | dB | extracted core, other blocks schematic |
-| nf_dsb_stretch | ≤ 11 (stretch) | 13.5 |  |  | dB | extracted core, other blocks schematic |
+| gain | ≥ 6 | 9.08 | 9.84 | 7.99 | dB | extracted core, other blocks schematic |
+| iip3 | ≥ -2 | 0.479 | -0.398 | 2.02 | dBm | extracted core, other blocks schematic |
+| nf_dsb | ≤ 14 | 12.9 |  |  | dB | extracted core, other blocks schematic |
+| nf_dsb_stretch | ≤ 11 (stretch) | 12.9 |  |  | dB | extracted core, other blocks schematic |
 | quad_noise_3lo | reported | 1.3 |  |  | nV/rtHz | extracted core, other blocks schematic |
 | quad_noise_5lo | reported | 1.02 |  |  | nV/rtHz | extracted core, other blocks schematic |
 | rf_port_passive | ≥ 0 | 22.3 | 24.1 | 20.4 | ohm | extracted core, other blocks schematic |
-| hp_corner | ≤ 2 | 0.161 | 0.145 | 0.176 | MHz | extracted core, other blocks schematic |
-| offset | ≤ 10 | 0.121 to 4.73 |  |  | mV | extracted core, other blocks schematic |
-| offset_precal | reported | 0.102 to 20.9 |  |  | mV | extracted core, other blocks schematic |
+| hp_corner | ≤ 2 | 0.124 | 0.112 | 0.138 | MHz | extracted core, other blocks schematic |
+| offset | ≤ 10 | 0.0563 to 3.87 |  |  | mV | extracted core, other blocks schematic |
+| offset_precal | reported | 0.224 to 26.5 |  |  | mV | extracted core, other blocks schematic |
 | wake | ≤ 3 | 2.15 | 2.15 | 2.1 | us | extracted core, other blocks schematic |
-| function_typ | ≥ 6 | 8.75 |  |  | dB | extracted core, other blocks schematic |
-| function | ≥ 6 | 8.75 | 9.48 | 7.61 | dB | extracted core, other blocks schematic |
-| power | ≤ 14 | 12.3 |  |  | mW | extracted core, other blocks schematic |
-| pd_current | ≤ 1 | 0.117 | 0.0317 | 0.516 | uA | extracted core, other blocks schematic |
-| vce_powerdown | ≤ 1.5 | 0.741 | 0.841 | 0.619 | V | extracted core, other blocks schematic |
-| vce_wake | ≤ 1.5 | 1.3 | 1.37 | 1.38 | V | extracted core, other blocks schematic |
-| stability | ≥ 45 | 69 | 65.7 | 71 | deg | extracted core, other blocks schematic |
+| function_typ | ≥ 6 | 9.09 |  |  | dB | extracted core, other blocks schematic |
+| function | ≥ 6 | 9.09 | 9.84 | 8 | dB | extracted core, other blocks schematic |
+| power | ≤ 14 | 12.8 |  |  | mW | extracted core, other blocks schematic |
+| pd_current | ≤ 1 | 0.121 | 0.0331 | 0.531 | uA | extracted core, other blocks schematic |
+| vce_powerdown | ≤ 1.5 | 0.74 | 0.838 | 0.618 | V | extracted core, other blocks schematic |
+| vce_wake | ≤ 1.5 | 1.35 | 1.38 | 1.38 | V | extracted core, other blocks schematic |
+| stability | ≥ 45 | 58 | 56.1 | 61.1 | deg | extracted core, other blocks schematic |
 | startup | ≤ 1 | 0.314 | 0.193 | 0.176 | us | extracted core, other blocks schematic |
-| model_gain | ≤ 0.5 | 0.147 | 0.394 | 0.0794 | dB | model against the extracted core |
+| model_gain | ≤ 0.5 | 0.164 | 0.388 | 0.025 | dB | model against the extracted core |
 | logic_bench | ≤ 0 | 0 |  |  |  | RTL in Icarus |
 | logic_reset | ≤ 0 | 0 |  |  |  | RTL in Icarus |
 | flow_violations | ≤ 0 | 0 |  |  |  | routed logic |
 | slack_slow | ≥ 0 | 0.275 |  |  | ns | routed logic |
 | slack_fast | ≥ 0 | 0.126 |  |  | ns | routed logic |
-| trim_range | ≥ 60 | 81.5 | 76.9 | 85.4 | mV | block runs of the model bench |
+| trim_range | ≥ 60 | 78.5 | 74.1 | 82.1 | mV | block runs of the model bench |
+| model_cal_residual | ≤ 0.75 | 0.515 | 0.524 | 0.51 | LSB | model with the block runs' parameters |
+| iip3_margin | ≥ -1 | 0.479 | -0.398 | 2.02 | dBm | extracted core, other blocks schematic |
+| nf_dsb_corners | ≤ 14 | 12.9 | 12.4 | 13.7 | dB | extracted core, other blocks schematic |
 <!-- results table: end -->
 
-Run: `.ci/run` on a clean clone with an empty HOME, 2026-12-24, commit a162613, 1552 s on 8 cores (a rerun at commit e222df9, which changes documentation only, gave the same figures in 1625 s). Both configurations gave SIGNOFF PASS, and the four planted faults (pair_tail_footer, sar_early_decision, dac_unit_width and the layout fault of signoff/mixer_core.toml) were caught. trim_range is a row of the project's own configuration, which the DAC fault aims at. scripts/results_table.py writes the table from the run's spec/values.csv.
+Run: `.ci/run` on a clean clone with an empty HOME, 2026-12-24, commit bdbf922, 1795 s on 8 cores. Both configurations gave SIGNOFF PASS, and the five planted faults (pair_tail_footer, sar_early_decision, dac_unit_width, dac_half_polarity and the layout fault of signoff/mixer_core.toml) were caught. trim_range, model_cal_residual, iip3_margin and nf_dsb_corners are rows of the project's own configuration: the two DAC faults aim at the first two, and the last two hold IIP3 1 dB over the specification's limit and the noise estimate to 14 dB at every corner. scripts/results_table.py writes the table from the run's spec/values.csv.
 
 ### Rows
 
-Every limit is the specification's, except trim_range, which is the project's own. The benches are in benches/
+Every limit is the specification's, except iip3_margin, nf_dsb_corners, model_cal_residual and trim_range, which
+are the project's own. The benches are in benches/
 and are configured in signoff/mixer.toml.
 
 | Row | What is measured, and how | Bench |
 |---|---|---|
 | gain | conversion gain from the RF pins to the differential IF pins, -30 dBm at 915 MHz, logic held in reset (trim code 16), from a 0.5 us transient with a drift fit | gain |
-| iip3 | IIP3 referred to the 50 ohm sources, from a two-tone transient at 915 and 917 MHz of -25 dBm each, read over 1 us, logic held in reset | iip3 |
-| nf_dsb | DSB noise figure, an estimate from .noise of the held-switched core and of the IF chain, with the conversion and folding factors | noise |
+| iip3 | IIP3 referred to the 50 ohm sources, from a two-tone transient at 915 and 917 MHz of -25 dBm each, read over 1 us from 0.3 us with the drift fitted out, logic held in reset | iip3 |
+| iip3_margin | the same figure held 1 dB over the specification's limit, for the mismatch at slow | iip3 |
+| nf_dsb | DSB noise figure, an estimate from .noise of the core held switched at the LO crest and of the IF chain, with the conversion and folding factors | noise |
+| nf_dsb_corners | the same estimate at every corner, held to the specification's 14 dB | noise |
 | nf_dsb_stretch | the same figure against the stretch row, which gates nothing | noise |
 | quad_noise_3lo, quad_noise_5lo | noise density at the quad emitters near 3 and 5 times the LO, from the same .noise runs (reported) | noise |
 | rf_port_passive | least real part of the RF input impedance, differential and common mode, from .ac over 0.1 to 6 GHz | rf_port |
@@ -341,7 +348,8 @@ and are configured in signoff/mixer.toml.
 | logic_reset | outputs of the logic unknown after reset, in Icarus | logic |
 | flow_violations | routing violations after the kit's stock OpenROAD flow | flow |
 | slack_slow, slack_fast | worst slack at the slow and fast Liberty corners with a 5% derate | flow |
-| trim_range | trim DAC range at the IF pins each way from the middle code, from the model bench's block runs | model |
+| model_cal_residual | worst IF offset left by eight wake-ups of the real-number model, with the DAC steps, half-LSB cell and mid-code offset of the block runs, in LSB | model |
+| trim_range | trim DAC range at the IF pins from the middle code, the smaller of the two ends, from the model bench's block runs | model |
 
 ## Curves
 
@@ -375,9 +383,10 @@ Each record is a make target and its page in doc/ names the date, the commit and
 
 | Record | Page | Result |
 |---|---|---|
-| make crossings | crossings.rst | each block's shortest bench at slow with 1.575 V, fast with 1.425 V and the two passives-against-transistors crossings; every row met except IIP3 on the extracted core at ff transistors with wcs passives, -20 C, 1.575 V (-2.05 dBm, -1.82 dBm on the schematic) |
-| make offset-100 | offset-100.rst | offset after calibration 0.12 to 4.70 mV over 100 mismatch samples at tt (schematic, core extracted) |
-| make extracted-vs-schematic | extracted-vs-schematic.rst | gain within 0.05 dB, IIP3 0.18 to 0.31 dB lower, noise figure within 0.1 dB, RF port 1.3 to 1.6 ohm lower with the core extracted |
+| make crossings | crossings.rst | each block's shortest bench at slow with 1.575 V, fast with 1.425 V and the two passives-against-transistors crossings, before the post-amplifier was resized; every row met except IIP3 on the extracted core at ff transistors with wcs passives, -20 C, 1.575 V (-2.05 dBm). With the resized post-amplifier single runs read -1.32 dBm there (extracted core, -1.03 dBm on the schematic) and 7.41 dB of gain on the schematic at ss transistors with bcs passives, 85 C, 1.425 V (design note "Post-amplifier noise and linearity") |
+| make iip3-mismatch | iip3-mismatch.rst | IIP3 at slow over 8 mismatch samples, -0.73 to +0.15 dBm (sigma 0.28 dB) |
+| make offset-100 | offset-100.rst | offset after calibration 0.12 to 4.70 mV over 100 mismatch samples at tt (schematic, core extracted), before the post-amplifier was resized |
+| make extracted-vs-schematic | extracted-vs-schematic.rst | gain within 0.05 dB, IIP3 0.18 to 0.31 dB lower, noise figure within 0.1 dB, RF port 1.3 to 1.6 ohm lower with the core extracted, before the post-amplifier was resized |
 | make model-band | model-band.rst | model gain 8.01 to 9.19 dB from 902 to 928 MHz |
 | make model-linearity | model-linearity.rst | model IIP3 -1.55 to -1.33 dBm over tone level, P1dB near -10 dBm |
 | make model-calibration | model-calibration.rst | 1000 draws of the DAC and comparator, worst offset after calibration 4.73 mV |
@@ -393,8 +402,9 @@ collectors were decoupled (design note "Comparator kickback at wake-up"); it now
 
 signoff/pending lists every figure not yet met, with its reason and best figure, and CI prints it:
 
-- The margin aims kept on the schematic for the wiring (7.5 dB of gain at the gain crossing, -1 dBm of IIP3 at
-  slow and at the IIP3 crossing) are missed after three recorded attempts (design note "Gain window"). The
-  specification's limits are met there.
-- IIP3 on the extracted core at the IIP3 crossing is 0.05 dB under -2 dBm. The specification's IIP3 row is on
-  the schematic, which meets it there.
+- The gain aim kept on the schematic for the wiring (7.5 dB at ss transistors with bcs passives, 85 C, 1.425 V)
+  reads 7.41 dB after three recorded attempts (design note "Gain window"). The specification's 6 dB is met there.
+- The IIP3 aim of -1 dBm at ff transistors with wcs passives, -20 C, 1.575 V reads -1.32 dBm on the extracted core
+  after three recorded attempts (design note "Post-amplifier noise and linearity"). The specification's -2 dBm is
+  met there, and the row iip3_margin is met at tt, slow and fast.
+- The stretch noise figure of 11 dB is missed (12.9 dB at tt). It gates nothing.
