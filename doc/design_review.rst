@@ -283,7 +283,8 @@ are below, with figures from the extracted core unless a row says otherwise.
        followed the IF output common mode, so mismatch moved the IF chain's operating point.
      - blocks iip3 over mismatch
      - The post-amplifier's output IP3 raised (S1), with the row iip3_margin at -1 dBm for room.
-       Eight fixed-seed samples at slow now read -0.73 to +0.15 dBm (sigma 0.28 dB), the nominal sample -0.40 dBm (record "IIP3 at slow over mismatch").
+       Eight fixed-seed samples at slow now read -0.73 to +0.15 dBm (sigma 0.28 dB), the nominal sample
+       -0.40 dBm (record "IIP3 at slow over mismatch").
      - iip3 bench at every corner (rows iip3 and iip3_margin), ``make iip3-mismatch``
    * - S11
      - The IF was still settling when calibration started and after ready. In the worst sample of another draw it
