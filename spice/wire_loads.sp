@@ -31,3 +31,14 @@ con on gnd 20f
 cifp if_p gnd 60f
 cifn if_n gnd 60f
 .ends
+
+* I/Q macro: the pair's bases and each quad's LO run to two channels
+.subckt wl_rf_iq bp bn gnd
+cbp bp gnd 60f
+cbn bn gnd 60f
+.ends
+
+.subckt wl_lo_iq qp qn gnd
+cqp qp gnd 60f
+cqn qn gnd 60f
+.ends
