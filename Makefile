@@ -15,16 +15,20 @@ TYPICAL := build/typical
 all:
 	@echo "== netlists: xschem writes build/netlist/*.spice from cells/*.sch, its output below"
 	@$(MAKE) --no-print-directory netlists
-	@echo "== logic: Icarus compiles the state machine for d_cosim into build/logic/cal_cosim.vvp"
+	@echo "== logic: Icarus compiles the state machines for d_cosim into build/logic/cal_cosim.vvp and"
+	@echo "   build/logic/cal_cosim_iq.vvp"
 	@$(MAKE) --no-print-directory logic
 	@echo "== flow: OpenROAD places and routes cal_fsm, log build/flow/flow.log, then Yosys writes"
 	@echo "   build/flow/cal_fsm_routed.spice, log build/flow/routed_spice.log (about 1 minute)"
 	@$(MAKE) --no-print-directory flow
+	@echo "== flow-iq: the same for cal_fsm_iq into build/flow_iq/, netlist build/flow_iq/cal_fsm_iq_routed.spice"
+	@echo "   (about 1 minute)"
+	@$(MAKE) --no-print-directory flow-iq
 	@echo "== layout: Magic draws the mixer core into build/layout/mixer_core.gds, log build/layout/mixer_core.log"
 	@$(MAKE) --no-print-directory layout
 	@$(MAKE) --no-print-directory typical
 
-build: netlists logic flow build/layout/mixer_core.gds
+build: netlists logic flow flow-iq build/layout/mixer_core.gds
 
 # SCHEMATICS
 netlists: $(NETLISTS)

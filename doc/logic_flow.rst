@@ -8,6 +8,9 @@ routed netlist of build/flow/, with its fill, tie and clock-tree cells, is then 
 simulated at transistor level in the powerdown bench, behind the always-on wrapper described in the note "Leakage
 of the calibration logic".
 
+The I/Q macro's state machine cal_fsm_iq goes through the same flow with its own floorplan into build/flow_iq/
+(note "Calibration logic of the I/Q macro").
+
 The flow bench's rows must describe the netlist that the powerdown bench simulates, so the bench ends by comparing
 its own routed netlist (6_final_cells.v) with that of build/flow/ (flow/same_netlist.sh), and fails when they
 differ or either is missing. We chose the comparison over a single shared run because the benches run in folders

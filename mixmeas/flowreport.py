@@ -148,9 +148,17 @@ def read_json(path):
         raise MeasureError(f"{path}: {error}") from None
 
 
-def flow_figures(work, platform="ihp-sg13g2", design="cal_fsm", variant="base"):
+def run_design(work, platform):
+    """The one design that the run folder holds, for cal_fsm and cal_fsm_iq alike."""
+    found = sorted(path.name for path in (Path(work) / "logs" / platform).glob("*") if path.is_dir())
+    if len(found) != 1:
+        raise MeasureError(f"{work} holds {len(found)} designs under logs/{platform}, not one: {' '.join(found)}")
+    return found[0]
+
+
+def flow_figures(work, platform="ihp-sg13g2", design=None, variant="base"):
     work = Path(work)
-    tail = Path(platform, design, variant)
+    tail = Path(platform, design or run_design(work, platform), variant)
     reports, logs, results = (work / kind / tail for kind in ("reports", "logs", "results"))
 
     final_metrics = read_json(logs / "6_report.json")

@@ -96,8 +96,8 @@ def test_missing_or_garbled_count_fails():
 
 
 # RUN FOLDER
-def work_home(root, checks="corner_checks.rpt", final="final.json"):
-    tail = Path("ihp-sg13g2", "cal_fsm", "base")
+def work_home(root, checks="corner_checks.rpt", final="final.json", design="cal_fsm"):
+    tail = Path("ihp-sg13g2", design, "base")
     for kind, source, target in (("reports", checks, "6_corner_checks.rpt"),
                                  ("reports", "violations.rpt", "6_violations.rpt"),
                                  ("logs", "route.json", "5_2_route.json"),
@@ -138,3 +138,17 @@ def test_missing_report_fails(tmp_path):
     assert " = " not in done.stdout
     with pytest.raises(MeasureError):
         flow_figures(tmp_path / "nothing")
+
+
+def test_design_is_found_in_the_run(tmp_path):
+    done = run_flow(work_home(tmp_path, design="cal_fsm_iq"))
+    assert done.returncode == 0, done.stderr
+    assert "slack_fast_ns = 0.1257" in done.stdout.splitlines()
+
+
+def test_run_with_two_designs_fails(tmp_path):
+    work_home(tmp_path)
+    work_home(tmp_path, design="cal_fsm_iq")
+    with pytest.raises(MeasureError, match="holds 2 designs"):
+        flow_figures(tmp_path)
+    assert flow_figures(tmp_path, design="cal_fsm_iq")["violations"] == 0
