@@ -153,6 +153,6 @@ built before the change (flow/same_netlist.sh).
 Open items
 ----------
 
-- The routed core has not been simulated at transistor level on the header, so its supply drop at a clock edge and
-  its share of the I/Q macro's power-down current are not known yet.
+- No bench runs cal_logic_iq_routed through a whole wake-up at transistor level yet, so the core's supply drop on
+  the header at a clock edge and its share of the I/Q macro's power-down current are not known.
 - signoff/mixer_iq.toml does not exist yet, so no row judges benches/logic_iq.sh or the I/Q flow.
