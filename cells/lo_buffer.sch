@@ -45,6 +45,7 @@ model=npn13G2
 spiceprefix=X
 Nx=1
 }
+T {with QP2} 30 40 0 0 0.18 0.18 {}
 C {sg13g2_pr/npn13G2.sym} 120 0 0 0 {name=QP2
 model=npn13G2
 spiceprefix=X
@@ -94,6 +95,7 @@ m=1
 w=30u
 l=30u
 }
+T {as CIP} 580 -70 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 640 -150 0 0 {name=RBN
 model=rppd
 spiceprefix=X
@@ -103,6 +105,7 @@ body=gnd
 w=1u
 l=20u
 }
+T {as RBP} 660 -160 0 0 0.18 0.18 {}
 C {lab_pin.sym} 640 -180 0 0 {name=l12 lab=vcc}
 N 560 -30 560 20 {}
 N 560 -90 640 -90 {}
@@ -118,11 +121,13 @@ model=npn13G2
 spiceprefix=X
 Nx=1
 }
+T {mirror of QP1} 730 40 0 0 0.18 0.18 {}
 C {sg13g2_pr/npn13G2.sym} 820 0 0 0 {name=QN2
 model=npn13G2
 spiceprefix=X
 Nx=1
 }
+T {mirror of QP2} 850 40 0 0 0.18 0.18 {}
 C {lab_pin.sym} 720 0 0 1 {name=l14 lab=gnd}
 C {lab_pin.sym} 840 0 0 1 {name=l15 lab=gnd}
 N 720 -30 720 -60 {}
@@ -141,6 +146,7 @@ m=1
 w=72u
 l=1u
 }
+T {as MSP} 850 190 0 0 0.18 0.18 {}
 N 840 60 840 120 {}
 C {lab_pin.sym} 800 150 0 0 {name=l17 lab=ntail}
 C {lab_pin.sym} 840 150 0 1 {name=l18 lab=gnd}
@@ -152,6 +158,7 @@ m=1
 w=8u
 l=0.13u
 }
+T {as MFP} 850 300 0 0 0.18 0.18 {}
 N 840 180 840 230 {}
 C {lab_pin.sym} 840 180 0 1 {name=l19 lab=sn}
 C {lab_pin.sym} 800 260 0 0 {name=l20 lab=awake}

@@ -30,7 +30,7 @@ body=gnd
 w=1u
 l=8u
 }
-T {2.1 kohm from vb_quad, biases the quads through the network} -180 -140 0 0 0.18 0.18 {}
+T {2.1 kohm from vb_quad} -180 -140 0 0 0.18 0.18 {}
 C {lab_pin.sym} -200 -160 0 0 {name=l1 lab=vb_quad}
 N -300 -160 -300 -180 {}
 N -300 -180 -120 -180 {}
@@ -45,6 +45,7 @@ m=1
 w=40u
 l=40u
 }
+T {as CCP} -280 60 0 0 0.18 0.18 {}
 N -400 100 -300 100 {}
 C {sg13g2_pr/rppd.sym} -200 70 0 0 {name=RBN
 model=rppd
@@ -55,6 +56,7 @@ body=gnd
 w=1u
 l=8u
 }
+T {as RBP} -180 60 0 0 0.18 0.18 {}
 C {lab_pin.sym} -200 40 0 0 {name=l3 lab=vb_quad}
 N -300 40 -300 20 {}
 N -300 20 -120 20 {}
@@ -106,7 +108,7 @@ body=gnd
 w=1u
 l=5.55u
 }
-T {1.5 kohm, pole 1.02 GHz with C2, higher than stage 1 so that it loads stage 1 less} 60 290 0 0 0.18 0.18 {}
+T {1.5 kohm, pole 1.02 GHz, above stage 1 to load it less} 60 290 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 120 400 0 0 {name=C20
 model=cap_cmim
 spiceprefix=X
@@ -129,6 +131,7 @@ body=gnd
 w=1u
 l=3.62u
 }
+T {as R10} 260 90 0 0 0.18 0.18 {}
 C {lab_pin.sym} 240 70 0 0 {name=l10 lab=drive_p}
 C {sg13g2_pr/cap_cmim.sym} 320 200 0 0 {name=C11
 model=cap_cmim
@@ -137,6 +140,7 @@ m=1
 w=11.5u
 l=11.5u
 }
+T {as C10} 340 190 0 0 0.18 0.18 {}
 C {lab_pin.sym} 320 170 0 1 {name=l11 lab=drive_p}
 N 240 130 240 250 {}
 N 240 250 240 270 {}
@@ -152,6 +156,7 @@ body=gnd
 w=1u
 l=5.55u
 }
+T {as R20} 260 290 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 320 400 0 0 {name=C21
 model=cap_cmim
 spiceprefix=X
@@ -159,6 +164,7 @@ m=1
 w=8.3u
 l=8.3u
 }
+T {as C20} 340 390 0 0 0.18 0.18 {}
 C {lab_pin.sym} 320 370 0 1 {name=l13 lab=mid0}
 N 240 330 240 450 {}
 N 240 450 240 500 {}
@@ -173,6 +179,7 @@ body=gnd
 w=1u
 l=3.62u
 }
+T {as R10} 460 90 0 0 0.18 0.18 {}
 C {lab_pin.sym} 440 70 0 0 {name=l14 lab=drive_n}
 C {sg13g2_pr/cap_cmim.sym} 520 200 0 0 {name=C12
 model=cap_cmim
@@ -181,6 +188,7 @@ m=1
 w=11.5u
 l=11.5u
 }
+T {as C10} 540 190 0 0 0.18 0.18 {}
 C {lab_pin.sym} 520 170 0 1 {name=l15 lab=drive_p}
 N 440 130 440 250 {}
 N 440 250 440 270 {}
@@ -196,6 +204,7 @@ body=gnd
 w=1u
 l=5.55u
 }
+T {as R20} 460 290 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 520 400 0 0 {name=C22
 model=cap_cmim
 spiceprefix=X
@@ -203,6 +212,7 @@ m=1
 w=8.3u
 l=8.3u
 }
+T {as C20} 540 390 0 0 0.18 0.18 {}
 C {lab_pin.sym} 520 370 0 1 {name=l17 lab=mid1}
 N 440 330 440 450 {}
 N 440 450 440 500 {}
@@ -217,6 +227,7 @@ body=gnd
 w=1u
 l=3.62u
 }
+T {as R10} 660 90 0 0 0.18 0.18 {}
 C {lab_pin.sym} 640 70 0 0 {name=l18 lab=drive_n}
 C {sg13g2_pr/cap_cmim.sym} 720 200 0 0 {name=C13
 model=cap_cmim
@@ -225,6 +236,7 @@ m=1
 w=11.5u
 l=11.5u
 }
+T {as C10} 740 190 0 0 0.18 0.18 {}
 C {lab_pin.sym} 720 170 0 1 {name=l19 lab=drive_n}
 N 640 130 640 250 {}
 N 640 250 640 270 {}
@@ -240,6 +252,7 @@ body=gnd
 w=1u
 l=5.55u
 }
+T {as R20} 660 290 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 720 400 0 0 {name=C23
 model=cap_cmim
 spiceprefix=X
@@ -247,6 +260,7 @@ m=1
 w=8.3u
 l=8.3u
 }
+T {as C20} 740 390 0 0 0.18 0.18 {}
 C {lab_pin.sym} 720 370 0 1 {name=l21 lab=mid2}
 N 640 330 640 450 {}
 N 640 450 640 500 {}
