@@ -40,7 +40,10 @@ if lo_q_peak_v < lo_i_peak_v
 end
 let lo_balance_db = 20 * log10(lo_i_peak_v / lo_q_peak_v)
 let lo_phase_error_deg = 180 / pi * ph(phasor_i / phasor_q) - 90
+let lo_balance_error_db = abs(lo_balance_db)
+let lo_phase_error_abs_deg = abs(lo_phase_error_deg)
 let supply_ma = -1000 * mean(i(vcc) * window) / share
-print lo_i_peak_v lo_q_peak_v lo_least_peak_v lo_balance_db lo_phase_error_deg supply_ma
+print lo_i_peak_v lo_q_peak_v lo_least_peak_v lo_balance_db lo_phase_error_deg lo_balance_error_db
+print lo_phase_error_abs_deg supply_ma
 .endc
 .end

@@ -1,11 +1,11 @@
 #!/usr/bin/env bash
 set -uo pipefail
 
-if [ $# -ne 2 ]; then
-    echo "usage: flow/same_netlist.sh RUN_FOLDER BUILD_FOLDER" >&2
+if [ $# -ne 2 ] && [ $# -ne 3 ]; then
+    echo "usage: flow/same_netlist.sh RUN_FOLDER BUILD_FOLDER [DESIGN]" >&2
     exit 2
 fi
-netlist=results/ihp-sg13g2/cal_fsm/base/6_final_cells.v
+netlist=results/ihp-sg13g2/${3:-cal_fsm}/base/6_final_cells.v
 
 # The powerdown bench simulates the netlist of the build's flow run, so the flow bench's own run must give the
 # same one.
