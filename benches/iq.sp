@@ -1,20 +1,6 @@
 * iq: I and Q conversion gain, their balance and supply power from one 915 MHz tone, logic held in reset
-.include $ROOT/spice/mixer_iq.sp
-.include $ROOT/benches/reset_ties.sp
-.include $ROOT/benches/reset_ties_iq.sp
-.include $ROOT/benches/ports.sp
-
 .param rf_freq=915meg
-
-vcc vcc 0 {vdd}
-vpd pd 0 0
-xdut vcc 0 rf_p rf_n lo_p lo_n ifi_p ifi_n ifq_p ifq_n pd mixer_iq_reset
-
-* RF: -30 dBm available
-xrf rf_p rf_n rf_source emf=14.14m freq={rf_freq}
-xlo lo_p lo_n lo_source
-xloadi ifi_p ifi_n if_load
-xloadq ifq_p ifq_n if_load
+.include $ROOT/benches/iq_circuit.sp
 
 .control
 set wr_singlescale

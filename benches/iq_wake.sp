@@ -25,7 +25,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 * the pins, the codes and the collector and emitter of every npn
-save v(pd) v(ready) v(rf_p) v(rf_n) v(ifi_p) v(ifi_n) v(ifq_p) v(ifq_n) v(vcc)
+save vcc#branch v(pd) v(ready) v(rf_p) v(rf_n) v(ifi_p) v(ifi_n) v(ifq_p) v(ifq_n) v(vcc)
 + v(xdut.trim_i0) v(xdut.trim_i1) v(xdut.trim_i2) v(xdut.trim_i3) v(xdut.trim_i4)
 + v(xdut.trim_q0) v(xdut.trim_q1) v(xdut.trim_q2) v(xdut.trim_q3) v(xdut.trim_q4)
 + v(xdut.xanalog.bias_loop) v(xdut.xanalog.xbias.q2_collector) v(xdut.xanalog.xbias.q2_emitter)
@@ -40,6 +40,12 @@ save v(pd) v(ready) v(rf_p) v(rf_n) v(ifi_p) v(ifi_n) v(ifq_p) v(ifq_n) v(vcc)
 + v(xdut.xanalog.xq.xpost.ep) v(xdut.xanalog.xq.xpost.f7) v(xdut.xanalog.xq.xpost.f8)
 * ready rises near 2.26 us, as in the single macro, and each channel's gain is read over the last 0.2 us.
 tran 50p 2.7u 0 50p
+
+* supply power once both channels are calibrated, with the logic clocking
+meas tran supply avg i(vcc) from=2.5u to=2.7u
+let power_mw = -supply * v(vcc)[length(v(vcc)) - 1] * 1000
+print power_mw
+
 wrdata iq_wake.txt v(pd) v(ready) v(rf_p) v(rf_n) v(ifi_p) v(ifi_n) v(ifq_p) v(ifq_n) v(vcc) v(xdut.trim_i0) v(xdut.trim_i1)
 + v(xdut.trim_i2) v(xdut.trim_i3) v(xdut.trim_i4) v(xdut.trim_q0) v(xdut.trim_q1) v(xdut.trim_q2)
 + v(xdut.trim_q3) v(xdut.trim_q4) v(xdut.xanalog.bias_loop) v(xdut.xanalog.xbias.q2_collector)

@@ -7,7 +7,7 @@ from .gain import DRIFT_ORDER, WINDOW_START, conversion_gain_db
 from .netlist import npn_devices, vce_columns
 from .offset import offset_after_ready
 from .iip3 import two_tone
-from .iq import iq_figures
+from .iq import direct_image_rejection_db, iq_figures, run_phasors
 from .power import supply_power
 from .vce import vce_max
 from .wake import wake_time
@@ -74,6 +74,16 @@ def run_iq(args):
     if args.supply:
         vdd = float(args.vdd) if _is_float(args.vdd) else table[args.vdd].real
         figure("power_mw", 1e3 * supply_power(t, table[args.supply].real, vdd, args.start, stop))
+
+
+def run_iq_image(args):
+    runs = []
+    for path, f_rf in ((args.wanted, args.f_rf), (args.image, args.f_image)):
+        table, t = load(path, args.rf, args.ifi, args.ifq)
+        stop = args.stop if args.stop is not None else float(t[-1])
+        runs.append(run_phasors(t, signal(table, args.rf), signal(table, args.ifi), signal(table, args.ifq), f_rf,
+                                args.f_if, args.start, stop, baseline=args.baseline))
+    figure("image_rejection_direct_db", direct_image_rejection_db(*runs))
 
 
 def run_iip3(args):
@@ -178,6 +188,21 @@ def parser():
     iq.add_argument("--baseline", type=int, default=DRIFT_ORDER,
                     help="order of a drift polynomial removed from each IF output")
     iq.set_defaults(run=run_iq)
+
+    image = commands.add_parser("iq-image", help="image rejection from a wanted-tone run and an image-tone run")
+    image.add_argument("wanted")
+    image.add_argument("image")
+    image.add_argument("--rf", required=True, help="RF pins, NAME or P,N")
+    image.add_argument("--ifi", required=True, help="I channel's IF pins, NAME or P,N")
+    image.add_argument("--ifq", required=True, help="Q channel's IF pins, NAME or P,N")
+    image.add_argument("--f-rf", type=float, default=915e6)
+    image.add_argument("--f-image", type=float, default=895e6)
+    image.add_argument("--f-if", type=float, default=10e6)
+    image.add_argument("--start", type=float, default=WINDOW_START)
+    image.add_argument("--stop", type=float, help="default: the end of each run")
+    image.add_argument("--baseline", type=int, default=DRIFT_ORDER,
+                       help="order of a drift polynomial removed from each IF output")
+    image.set_defaults(run=run_iq_image)
 
     iip3 = commands.add_parser("iip3", help="two-tone IIP3")
     iip3.add_argument("file")

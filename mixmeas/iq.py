@@ -77,3 +77,35 @@ def iq_figures(t, v_rf, v_ifi, v_ifq, f_rf, f_if, t_start, t_stop, baseline=None
         "image_rejection_db": image_rejection_db(result["ratio"], result["phase_error_deg"]),
         "quadrature_sign": result["quadrature_sign"],
     }
+
+
+def wanted_sideband(i_phasor, q_phasor, sign):
+    """Phasor of the sideband that the receiver keeps, from I - j s Q with s the wanted signal's quadrature sign."""
+    if sign not in (1, -1):
+        raise MeasureError(f"quadrature sign {sign!r} must be +1 or -1")
+    return (i_phasor - 1j * sign * q_phasor) / 2
+
+
+def direct_image_rejection_db(wanted, image):
+    """Image rejection from a run with the wanted tone and a run with the image tone at the same IF.
+
+    Each run is (RF amplitude, I phasor, Q phasor). The wanted run fixes the sense of quadrature, and both runs are
+    read in the sideband that the receiver keeps, per volt of RF.
+    """
+    (rf_wanted, i_wanted, q_wanted), (rf_image, i_image, q_image) = wanted, image
+    if not (rf_wanted > 0 and rf_image > 0):
+        raise MeasureError("a run has no RF tone")
+    if 0 in (i_wanted, q_wanted, i_image, q_image):
+        raise MeasureError("an IF phasor is zero")
+    sign = quadrature(i_wanted, q_wanted)["quadrature_sign"]
+    kept = abs(wanted_sideband(i_wanted, q_wanted, sign)) / rf_wanted
+    leaked = abs(wanted_sideband(i_image, q_image, sign)) / rf_image
+    if leaked == 0:
+        return math.inf
+    return 20 * math.log10(kept / leaked)
+
+
+def run_phasors(t, v_rf, v_ifi, v_ifq, f_rf, f_if, t_start, t_stop, baseline=None, **options):
+    """RF amplitude and the I and Q phasors of one run."""
+    rf = abs(tone(t, v_rf, f_rf, t_start, t_stop, **options))
+    return rf, *(if_phasor(t, v_if, f_if, t_start, t_stop, baseline, **options) for v_if in (v_ifi, v_ifq))

@@ -78,3 +78,21 @@ doc/model_gain_band.png: $(MODEL_RECORDS)/band.csv scripts/model_plots.py
 
 doc/model_two_tone.png: $(MODEL_RECORDS)/linearity.csv scripts/model_plots.py
 	$(PYTHON) scripts/model_plots.py two_tone $< $@
+
+# I/Q MACRO
+.PHONY: iq-iip3 iq-image
+
+iq-iip3: build
+	$(PYTHON) scripts/sim_record.py --config records/iq.toml --limits records/iq.toml \
+	  --out build/records/iq-iip3 --record iq-iip3 --title "IIP3 of the I/Q macro at slow" \
+	  --text "The two-tone bench of the single macro run on the I/Q macro at the slow corner, both channels, against \
+	the -2 dBm of the specification's iip3 row." \
+	  -- iq_iip3 --corner slow -j 2
+
+iq-image: build
+	$(PYTHON) scripts/sim_record.py --config records/iq.toml --limits records/iq.toml --limits signoff/mixer_iq.toml \
+	  --out build/records/iq-image --record iq-image --title "Image rejection of the I/Q macro, measured directly" \
+	  --text "The iq bench run with its tone at 915 MHz and again at the image, 895 MHz. The direct figure is read in \
+	the sideband that the receiver keeps; image_rejection_db is the figure from the gain and phase errors of the \
+	915 MHz run." \
+	  -- iq_image --corner tt,slow,fast -j 3

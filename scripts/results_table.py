@@ -12,7 +12,8 @@ END = "<!-- results table: end -->"
 CORNERS = ("tt", "slow", "fast")
 SOURCES = {"model.gain_error_db": "model against the extracted core",
            "model.cal_residual_lsb": "model with the block runs' parameters", "model": "block runs of the model bench",
-           "logic": "RTL in Icarus", "flow": "routed logic"}
+           "logic": "RTL in Icarus", "flow": "routed logic", "iq_logic": "RTL in Icarus", "iq_flow": "routed logic",
+           "iq_model": "model against the extracted core"}
 
 
 def bounds(paths):
@@ -72,21 +73,30 @@ def render(values, rows):
     return "\n".join(lines)
 
 
+def markers(table):
+    """The pair of markers of the default table, or of a named one."""
+    if not table:
+        return BEGIN, END
+    return BEGIN.replace("table:", f"table {table}:"), END.replace("table:", f"table {table}:")
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--values", required=True, help="spec/values.csv of the run")
     parser.add_argument("--limits", nargs="+", required=True, help="files whose [[spec]] rows are listed, in order")
     parser.add_argument("--into", required=True, help="Markdown file holding the two markers")
+    parser.add_argument("--table", default="", help="name in the markers, where a file holds more than one table")
     args = parser.parse_args()
+    begin, end = markers(args.table)
     try:
         table = render(read_values(args.values), bounds(args.limits))
         target = Path(args.into)
         text = target.read_text()
-        if text.count(BEGIN) != 1 or text.count(END) != 1 or text.index(BEGIN) > text.index(END):
+        if text.count(begin) != 1 or text.count(end) != 1 or text.index(begin) > text.index(end):
             raise ValueError(f"{target} must hold each marker once, in order")
-        head, rest = text.split(BEGIN)
-        _, tail = rest.split(END)
-        target.write_text(f"{head}{BEGIN}\n{table}\n{END}{tail}")
+        head, rest = text.split(begin)
+        _, tail = rest.split(end)
+        target.write_text(f"{head}{begin}\n{table}\n{end}{tail}")
     except (OSError, ValueError, KeyError, tomllib.TOMLDecodeError) as error:
         print(f"results_table: {error}", file=sys.stderr)
         return 1

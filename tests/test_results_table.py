@@ -28,12 +28,13 @@ offset,tt sample 1,0.25,mV,schematic
 """
 
 
-def run(tmp_path, values=VALUES, page="intro\n<!-- results table: begin -->\nold\n<!-- results table: end -->\nend\n"):
+def run(tmp_path, values=VALUES, page="intro\n<!-- results table: begin -->\nold\n<!-- results table: end -->\nend\n",
+        extra=()):
     (tmp_path / "limits.toml").write_text(LIMITS)
     (tmp_path / "values.csv").write_text(values)
     (tmp_path / "page.md").write_text(page)
     result = subprocess.run([sys.executable, str(SCRIPT), "--values", str(tmp_path / "values.csv"), "--limits",
-                             str(tmp_path / "limits.toml"), "--into", str(tmp_path / "page.md")],
+                             str(tmp_path / "limits.toml"), "--into", str(tmp_path / "page.md"), *extra],
                             capture_output=True, text=True)
     return result, (tmp_path / "page.md").read_text()
 
@@ -63,3 +64,17 @@ def test_garbled_values_fail(tmp_path):
 def test_missing_marker_fails(tmp_path):
     result, _ = run(tmp_path, page="no markers\n")
     assert result.returncode == 1 and "marker" in result.stderr
+
+
+def test_named_table_leaves_the_other_alone(tmp_path):
+    page = ("<!-- results table: begin -->\nsingle\n<!-- results table: end -->\n"
+            "<!-- results table iq: begin -->\nold\n<!-- results table iq: end -->\n")
+    result, text = run(tmp_path, page=page, extra=("--table", "iq"))
+    assert result.returncode == 0, result.stderr
+    assert "single" in text and "old" not in text
+    assert text.index("results table iq: begin") < text.index("| gain | ≥ 6 | 8.5 |")
+
+
+def test_named_table_needs_its_markers(tmp_path):
+    result, text = run(tmp_path, extra=("--table", "iq"))
+    assert result.returncode == 1 and "old" in text
