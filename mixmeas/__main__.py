@@ -7,6 +7,7 @@ from .gain import DRIFT_ORDER, WINDOW_START, conversion_gain_db
 from .netlist import npn_devices, vce_columns
 from .offset import offset_after_ready
 from .iip3 import two_tone
+from .iq import iq_figures
 from .power import supply_power
 from .vce import vce_max
 from .wake import wake_time
@@ -54,6 +55,22 @@ def run_gain(args):
     stop = args.stop if args.stop is not None else float(t[-1])
     figure("gain_db", conversion_gain_db(t, signal(table, args.rf), signal(table, args.if_),
                                          args.f_rf, args.f_if, args.start, stop, baseline=args.baseline))
+    if args.supply:
+        vdd = float(args.vdd) if _is_float(args.vdd) else table[args.vdd].real
+        figure("power_mw", 1e3 * supply_power(t, table[args.supply].real, vdd, args.start, stop))
+
+
+def run_iq(args):
+    if args.supply and not args.vdd:
+        raise MeasureError("--supply needs --vdd")
+    supply = [args.supply, None if _is_float(args.vdd) else args.vdd] if args.supply else []
+    table, t = load(args.file, args.rf, args.ifi, args.ifq, *supply)
+    stop = args.stop if args.stop is not None else float(t[-1])
+    result = iq_figures(t, signal(table, args.rf), signal(table, args.ifi), signal(table, args.ifq), args.f_rf,
+                        args.f_if, args.start, stop, baseline=args.baseline)
+    for name in ("gain_i_db", "gain_q_db", "gain_db", "gain_error_db", "phase_error_deg", "image_rejection_db"):
+        figure(name, result[name])
+    print(f"quadrature_sign = {result['quadrature_sign']:+d}")
     if args.supply:
         vdd = float(args.vdd) if _is_float(args.vdd) else table[args.vdd].real
         figure("power_mw", 1e3 * supply_power(t, table[args.supply].real, vdd, args.start, stop))
@@ -146,6 +163,21 @@ def parser():
     gain.add_argument("--baseline", type=int, default=DRIFT_ORDER,
                       help="order of a drift polynomial removed from the IF output")
     gain.set_defaults(run=run_gain)
+
+    iq = commands.add_parser("iq", help="gain, I/Q errors and image rejection of the I/Q macro")
+    iq.add_argument("file")
+    iq.add_argument("--rf", required=True, help="RF pins, NAME or P,N")
+    iq.add_argument("--ifi", required=True, help="I channel's IF pins, NAME or P,N")
+    iq.add_argument("--ifq", required=True, help="Q channel's IF pins, NAME or P,N")
+    iq.add_argument("--f-rf", type=float, default=915e6)
+    iq.add_argument("--f-if", type=float, default=10e6)
+    iq.add_argument("--start", type=float, default=WINDOW_START)
+    iq.add_argument("--stop", type=float, help="default: the end of the run")
+    iq.add_argument("--supply", help="branch current of the supply source")
+    iq.add_argument("--vdd", help="supply voltage, a number or a column")
+    iq.add_argument("--baseline", type=int, default=DRIFT_ORDER,
+                    help="order of a drift polynomial removed from each IF output")
+    iq.set_defaults(run=run_iq)
 
     iip3 = commands.add_parser("iip3", help="two-tone IIP3")
     iip3.add_argument("file")
