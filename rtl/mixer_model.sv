@@ -6,7 +6,9 @@ module mixer_model #(
     parameter int    WAKE_CLOCKS        = 8,   // passed to cal_fsm
     parameter int    SETTLE_CLOCKS      = 16,
     parameter int    RECONNECT_CLOCKS   = 4,
-    parameter string TESTBENCH_PLUSARGS = ""   // names of the testbench's own plusargs, between spaces
+    parameter string TESTBENCH_PLUSARGS = "",  // names of the testbench's own plusargs, between spaces
+    parameter string CHANNEL            = "",  // "i" or "q" in the I/Q model, none in the single macro
+    parameter real   TYPICAL_LO_PHASE   = 0.0  // typical lag of this channel's switching, degrees
 ) (
     input  logic       pd,       // high = asleep
     input  logic       clk,      // 20 MHz from the system
@@ -20,6 +22,7 @@ module mixer_model #(
 
     localparam real PI = 3.14159265358979;
     localparam logic [4:0] MID_CODE = 5'd16;
+    localparam int LO_HISTORY = 4096;
 
     // ANALOG PARAMETERS
     // Typical values come from the model bench at tt on the extracted core (signoff sim signoff/mixer.toml model
@@ -47,6 +50,13 @@ module mixer_model #(
     real step_s                  = 10e-12;         // time step of the analog part
     int  noise_seed              = 1;
 
+    // I/Q CHANNEL PARAMETERS
+    // In the I/Q model the conversion, intercept, noise seed and LO phase are each channel's own, with the
+    // channel's name appended (+quad_conversion_q=0.65). The LO phase is the lag of the channel's switching behind
+    // the LO at the pins, at quadrature_hz, and is applied as the matching delay.
+    real lo_phase_deg            = TYPICAL_LO_PHASE;
+    real quadrature_hz           = 905e6;
+
     // PLUSARGS
     // Every parameter is set at time 0 by a plusarg of its own name (+gm_s=6.9e-3). A parameter without one stops
     // the run, unless +typical is given, and so does a plusarg that names neither a parameter nor one of
@@ -60,6 +70,10 @@ module mixer_model #(
         if ($value$plusargs({name, "=%g"}, value)) return value;
         if (!typical_run) $fatal(1, "mixer_model: no +%s=, and no +typical", name);
         return typical;
+    endfunction
+
+    function automatic string own(input string name);
+        return (CHANNEL == "") ? name : {name, "_", CHANNEL};
     endfunction
 
     // True when some name of the list, followed by "=", begins with prefix
@@ -94,13 +108,13 @@ module mixer_model #(
     initial begin
         typical_run             = $test$plusargs("typical=") == 0 && $test$plusargs("typical");
         gm_s                    = given("gm_s", gm_s);
-        quad_conversion         = given("quad_conversion", quad_conversion);
+        quad_conversion         = given(own("quad_conversion"), quad_conversion);
         if_resistance_ohm       = given("if_resistance_ohm", if_resistance_ohm);
         if_pole_hz              = given("if_pole_hz", if_pole_hz);
         post_amp_gain           = given("post_amp_gain", post_amp_gain);
         post_amp_corner_hz      = given("post_amp_corner_hz", post_amp_corner_hz);
         post_amp_hold_corner_hz = given("post_amp_hold_corner_hz", post_amp_hold_corner_hz);
-        iip3_dbm                = given("iip3_dbm", iip3_dbm);
+        iip3_dbm                = given(own("iip3_dbm"), iip3_dbm);
         noise_density_v         = given("noise_density_v", noise_density_v);
         offset_v                = given("offset_v", offset_v);
         comparator_offset_v     = given("comparator_offset_v", comparator_offset_v);
@@ -114,7 +128,17 @@ module mixer_model #(
         wake_delay_s            = given("wake_delay_s", wake_delay_s);
         comparator_delay_s      = given("comparator_delay_s", comparator_delay_s);
         step_s                  = given("step_s", step_s);
-        noise_seed              = int'(given("noise_seed", noise_seed));
+        noise_seed              = int'(given(own("noise_seed"), noise_seed));
+        if (CHANNEL != "") begin
+            // both channels read the same plusargs, so each accepts the other's own names
+            known_plusargs = {known_plusargs, " quad_conversion_i quad_conversion_q iip3_dbm_i iip3_dbm_q"};
+            known_plusargs = {known_plusargs, " noise_seed_i noise_seed_q lo_phase_deg_i lo_phase_deg_q"};
+            lo_phase_deg  = given(own("lo_phase_deg"), lo_phase_deg);
+            quadrature_hz = given("quadrature_hz", quadrature_hz);
+            if (lo_phase_deg < 0.0 || lo_phase_deg / 360.0 / quadrature_hz > (LO_HISTORY - 2) * step_s)
+                $fatal(1, "mixer_model: lo_phase_deg_%s of %g is outside 0 to %g degrees", CHANNEL, lo_phase_deg,
+                       360.0 * quadrature_hz * (LO_HISTORY - 2) * step_s);
+        end
         check_plusargs("");
     end
 
@@ -223,8 +247,22 @@ module mixer_model #(
     real post_signal = 0.0;                        // post-amplifier signal at the IF pins, V
     real offset_if   = 0.0;                        // IF offset with the trim code, V
     real lo_before   = 0.0;                        // LO at the step before, V
+    real lo_switch   = 0.0;                        // LO that drives this channel's quad, V
+    real lo_history [LO_HISTORY];                  // LO at the pins, one sample a step
+    int  lo_index    = 0;
 
     initial if_out = 0.0;
+
+    // LO at the pins some steps ago, interpolated between the stored samples
+    function automatic real delayed_lo(input real steps);
+        int  whole;
+        real share, newer, older;
+        whole = int'($floor(steps));
+        share = steps - whole;
+        newer = lo_history[(lo_index - whole + LO_HISTORY) % LO_HISTORY];
+        older = lo_history[(lo_index - whole - 1 + LO_HISTORY) % LO_HISTORY];
+        return newer + share * (older - newer);
+    endfunction
 
     // ANALOG PART
     // Every step_s the RF is taken through the pair, the quad, the IF pole and the post-amplifier, whose
@@ -246,6 +284,12 @@ module mixer_model #(
             base_share   = hold_bases ? hold_share : corner_share;
             noise_sigma  = noise_density_v * $sqrt(1.0 / (2.0 * step_s));
 
+            // LO delay of the I/Q channel
+            lo_index             = (lo_index + 1) % LO_HISTORY;
+            lo_history[lo_index] = lo;
+            lo_switch            = (CHANNEL == "") ? lo
+                                 : delayed_lo(lo_phase_deg / 360.0 / quadrature_hz / step_s);
+
             if (pd) begin
                 bias        = 0.0;
                 if_pole     = 0.0;
@@ -255,7 +299,7 @@ module mixer_model #(
                 post_signal = 0.0;
                 offset_if   = 0.0;
                 if_out      = 0.0;
-                lo_before   = lo;
+                lo_before   = lo_switch;
             end else begin
                 // bias start-up
                 bias = bias + (1.0 - bias) * bias_share;
@@ -266,7 +310,7 @@ module mixer_model #(
                 core_rf  = bias * gm_s * compressed(rf, ip3_v);
                 noise_if = bias * gm_s * quad_conversion * $sqrt(2.0) * noise_sigma
                          * $dist_normal(noise_seed, 0, 1000000) / 1.0e6;
-                quad_if  = quad_conversion * PI / 2.0 * switching(lo, lo_before) * core_rf + noise_if;
+                quad_if  = quad_conversion * PI / 2.0 * switching(lo_switch, lo_before) * core_rf + noise_if;
 
                 // IF pole and post-amplifier
                 if_pole     = if_pole + (if_resistance_ohm * quad_if - if_pole) * pole_share;
@@ -276,7 +320,7 @@ module mixer_model #(
                 // offset and trim
                 offset_if = bias * (offset_v + dac_v(dac_code, dac_half) - dac_v(MID_CODE, 1'b0));
                 if_out    = post_signal + offset_if;
-                lo_before = lo;
+                lo_before = lo_switch;
             end
 
             #(step_s * 1e9);
