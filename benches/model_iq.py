@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import cmath
 import importlib.util
 import math
 import os
@@ -9,8 +10,6 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import numpy as np
-
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
@@ -18,7 +17,7 @@ from mixmeas import MeasureError
 from mixmeas.gain import DRIFT_ORDER, WINDOW_START
 from mixmeas.iip3 import two_tone
 from mixmeas.iq import iq_figures
-from mixmeas.iqmodel import channel_parameters, quad_response, read_lo_figures
+from mixmeas.iqmodel import channel_parameters, harmonics, read_lo_figures
 from mixmeas.model import cascade_intercept, pin_dbm
 from mixmeas.spectrum import tone
 from mixmeas.waves import read_table
@@ -29,7 +28,10 @@ single = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(single)
 
 F_RF, F_LO, F_IF = single.F_RF, single.F_LO, single.F_IF
-LO_STEP_DB = 1.0          # between the two quad runs, centred on the LO deck's amplitudes
+LO_HARMONICS = 7
+LO_PERIODS = 18           # fitted at the end of the LO deck's run, as the deck fits them
+CHANNEL_START = 30e-9
+CHANNEL_WINDOW = 200e-9   # whole periods of the IF, the RF and the LO
 IIP3_TONE_DBM = -25
 IIP3_TONES = (915e6, 917e6)
 IIP3_START = 0.5e-6
@@ -37,41 +39,89 @@ IIP3_STOP = 1.5e-6
 IRR_STOP = 0.5e-6
 TRANSISTOR_DECK = ROOT / "benches" / "iq.sp"
 LO_DECK = ROOT / "benches" / "lo_quadrature.sp"
+BASES = ("qi_p", "qi_n", "qq_p", "qq_n")
 MODEL_SOURCES = ["rtl/mixer_iq_model.sv", "rtl/mixer_model.sv", "rtl/cal_fsm.sv", "tb/mixer_iq_model_run_tb.sv"]
 
-# SWITCHING QUAD AT THE LO DECK'S AMPLITUDE
-# The quad bases are driven straight from vb_quad with a sine of the given peak between them, as the quadrature
-# network drives them, in place of lo_input and its wire load.
-BASE_DRIVE = """
-eqp qp_rest 0 vb_quad 0 1
-eqn qn_rest 0 vb_quad 0 1
-vqp qp qp_rest dc 0 sin(0 {half} {f_lo})
-vqn qn qn_rest dc 0 sin(0 {minus_half} {f_lo})
+# CHANNEL RUNS
+# Both channels of spice/mixer_iq.sp on one rf_input convert the gain bench's tone, each quad base driven with its
+# own waveform from the LO deck, rebuilt from its level and harmonics in place of the LO buffer and network. The
+# harmonics count because the polyphase network turns the third and fifth the other way round and the quads switch
+# on the whole waveform.
+CHANNELS = """
+vcc vcc 0 {vdd}
+vpd pd 0 0
+xbias vcc 0 pd ntail vb_pair vb_quad bias_loop bias_loop bias
+xrf_input rf_p rf_n vb_pair bp bn 0 rf_input
+xi vcc 0 ntail vb_pair pd bp bn qi_p qi_n ifi_p ifi_n trim0 trim1 trim2 trim3 trim4 half fast_settle cal_en comp_en
++ strobe comp_i mixer_iq_channel
+xq vcc 0 ntail vb_pair pd bp bn qq_p qq_n ifq_p ifq_n trim0 trim1 trim2 trim3 trim4 half fast_settle cal_en comp_en
++ strobe comp_q mixer_iq_channel
+xwl_bias ntail vb_pair vb_quad 0 wl_bias
+xwl_rf bp bn 0 wl_rf_iq
+xwl_loi qi_p qi_n 0 wl_lo_iq
+xwl_loq qq_p qq_n 0 wl_lo_iq
+ccomp_i comp_i 0 5f
+rcomp_i comp_i 0 100meg
+ccomp_q comp_q 0 5f
+rcomp_q comp_q 0 100meg
+xloadi ifi_p ifi_n if_load
+xloadq ifq_p ifq_n if_load
+xrf rf_p rf_n rf_source emf=14.14m
+"""
+CHANNEL_CONTROL = """
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+tran 10p {stop} 0 10p
+wrdata channels.txt v(rf_p) v(rf_n) v(xi.op) v(xi.on) v(xq.op) v(xq.on)
+.endc
 """
 
 
-def quad_blocks(vdd):
-    lines = [line for line in single.BLOCKS.replace("{vdd}", f"{vdd:g}").splitlines()
-             if not line.startswith(("xlo_input ", "xwl_lo "))]
+def channel_subcircuit():
+    """The channel of the I/Q top, without the top's includes of the logic."""
+    text = (ROOT / "spice" / "mixer_iq.sp").read_text()
+    match = re.search(r"^\.subckt mixer_iq_channel .*?^\.ends\b[^\n]*\n", text, re.MULTILINE | re.DOTALL)
+    if not match:
+        raise MeasureError("spice/mixer_iq.sp holds no subcircuit mixer_iq_channel")
+    return match.group(0)
+
+
+def base_drive(node, level, phasors):
+    """Sources that put this DC level and these harmonics on one quad base."""
+    lines = []
+    for order, phasor in enumerate(phasors, 1):
+        # ngspice's sine takes its phase in degrees from a sine, the phasor from a cosine
+        phase = math.degrees(cmath.phase(phasor)) + 90
+        below = f"{node}_{order - 1}" if order > 1 else "0"
+        offset = level if order == 1 else 0
+        lines.append(f"v{node}_{order} {node}_{order} {below} dc {offset:.6g} "
+                     f"sin({offset:.6g} {abs(phasor):.6g} {order * F_LO:g} 0 0 {phase:.6g})")
+    lines.append(f"v{node} {node} {node}_{len(phasors)} dc 0")
     return "\n".join(lines) + "\n"
 
 
-def quad_phasor(folder, preamble, vdd, amplitude):
-    """Complex conversion of the quad with a sine of this peak between its bases, referred to the sine's phase."""
-    folder.mkdir(exist_ok=True)
-    stop = single.QUAD_START + single.QUAD_PERIODS / F_LO
-    drive = BASE_DRIVE.format(half=f"{amplitude / 2:.6g}", minus_half=f"{-amplitude / 2:.6g}", f_lo=f"{F_LO:g}")
-    text = single.deck(f"model_iq: switching quad, {amplitude:.4g} V peak at the bases", preamble, quad_blocks(vdd),
-                       single.controls(vdd), single.RF_QUIET, drive,
-                       single.QUAD_CONTROL.format(drive=f"{single.QUAD_DRIVE:g}", stop=f"{stop + 0.1e-9:.6g}"))
-    single.run_deck("quad.sp", text, folder)
-    currents = []
-    for name in ("quad_plus.txt", "quad_minus.txt"):
-        table = read_table(folder / name, ["i(vop)", "i(von)"])
-        currents.append((table["time"].real, (table["i(vop)"].real - table["i(von)"].real) / 2))
-    (t_plus, plus), (t_minus, minus) = currents
-    switched = (np.interp(t_minus, t_plus, plus) - minus) / 2
-    return tone(t_minus, switched, F_LO, single.QUAD_START, stop) / (2 * single.QUAD_DRIVE)
+def channel_transfers(folder, preamble, vdd, bases, if_ohm):
+    """IF current at each channel's quad collectors over the RF at the pins, both complex.
+
+    The current is the IF voltage across the quad loads over their transimpedance at the IF, which both channels
+    share, so the phase between the channels is kept.
+    """
+    stop = CHANNEL_START + CHANNEL_WINDOW
+    text = single.deck("model_iq: both channels with their own LO at the quad bases", preamble, channel_subcircuit(),
+                       CHANNELS.format(vdd=f"{vdd:g}"), single.controls(vdd),
+                       *(base_drive(node, *bases[node]) for node in BASES),
+                       CHANNEL_CONTROL.format(stop=f"{stop + 0.1e-9:.6g}"))
+    single.run_deck("channels.sp", text, folder)
+    names = ["v(rf_p)", "v(rf_n)", "v(xi.op)", "v(xi.on)", "v(xq.op)", "v(xq.on)"]
+    table = read_table(folder / "channels.txt", names)
+    t = table["time"].real
+    rf = tone(t, table["v(rf_p)"].real - table["v(rf_n)"].real, F_RF, CHANNEL_START, stop)
+    if rf == 0:
+        raise MeasureError(f"no RF tone in {folder / 'channels.txt'}")
+    return [tone(t, table[f"v(x{channel}.op)"].real - table[f"v(x{channel}.on)"].real, F_IF, CHANNEL_START, stop)
+            / (if_ohm * rf) for channel in ("i", "q")]
 
 
 # DECKS AS THEY STAND
@@ -83,20 +133,43 @@ def behind_title(path, header, netlist):
 
 
 # LO DECK
+BASES_CONTROL = """
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+wrdata lo_bases.txt v(xdut.xanalog.qi_p) v(xdut.xanalog.qi_n) v(xdut.xanalog.qq_p) v(xdut.xanalog.qq_n)
+.endc
+"""
+
 def lo_figures(folder, header, netlist):
-    """The LO deck's figures, or those of the file named by LO_FIGURES while the LO cells are not yet merged."""
-    given = os.environ.get("LO_FIGURES")
-    if given:
-        single.note(f"LO figures read from {given}, not from the LO deck")
-        return read_lo_figures(Path(given).read_text(), given)
+    """The LO deck's figures and the harmonics of the I and Q LO at the quad bases.
+
+    A second control block, after the deck's own, writes the bases from the run that the deck has fitted.
+    """
     if not LO_DECK.is_file():
         raise MeasureError(f"{LO_DECK.relative_to(ROOT)} is missing, so there are no LO figures")
-    (folder / "lo.sp").write_text(behind_title(LO_DECK, header, netlist))
+    text = behind_title(LO_DECK, header, netlist)
+    body, end, _ = text.rpartition("\n.end")
+    if not end:
+        raise MeasureError(f"{LO_DECK.relative_to(ROOT)} has no .end line")
+    (folder / "lo.sp").write_text(body + BASES_CONTROL + ".end\n")
     result = single.run(["ngspice", "-b", "lo.sp"], folder, folder / "lo.sp.log", env=dict(os.environ, ROOT=str(ROOT)))
     output = result.stdout + result.stderr
     if result.returncode != 0 or re.search(r"\berror\b", output, re.IGNORECASE):
         raise MeasureError(f"ngspice failed on the LO deck; see {folder / 'lo.sp.log'}")
-    return read_lo_figures(result.stdout, "the LO deck")
+    figures = read_lo_figures(result.stdout, "the LO deck")
+
+    table = read_table(folder / "lo_bases.txt", [f"v(xdut.xanalog.{node})" for node in BASES])
+    t = table["time"].real
+    stop = float(t[-1])
+    start = stop - LO_PERIODS / F_LO
+    inside = t >= start
+    bases = {}
+    for node in BASES:
+        wave = table[f"v(xdut.xanalog.{node})"].real
+        bases[node] = (float(wave[inside].mean()), harmonics(t, wave, F_LO, start, stop, LO_HARMONICS))
+    return figures, bases
 
 
 # TRANSISTOR I/Q DECK
@@ -150,7 +223,7 @@ def main():
     os.environ["OMP_NUM_THREADS"] = "1"
 
     # The transistor deck at tt is the longest run, so it starts first and runs beside the block runs, which
-    # otherwise go two at a time. The quad runs wait for the LO figures, which set their amplitudes.
+    # otherwise go two at a time. The channel run waits for the LO deck, which gives its LO.
     transistors = None
     if corner == "tt" and TRANSISTOR_DECK.is_file():
         transistors = start_transistors(folder, header, netlist)
@@ -159,14 +232,12 @@ def main():
         lo_run = pool.submit(lo_figures, folder, header, netlist)
         runs = {name: pool.submit(getattr(single, name), folder, preamble, vdd)
                 for name in ("pair_intercept", "post_amp_intercept", "small_signal", "dac", "bias_start")}
-        lo = lo_run.result()
-        middle = math.sqrt(lo["lo_i_peak_v"] * lo["lo_q_peak_v"])
-        low, high = (middle * 10 ** (sign * LO_STEP_DB / 40) for sign in (-1, 1))
-        quads = [pool.submit(quad_phasor, folder / name, preamble, vdd, amplitude)
-                 for name, amplitude in (("quad_low", low), ("quad_high", high))]
-        response = quad_response(low, quads[0].result(), high, quads[1].result())
-        blocks, trim, pair_v, post_v, start = (runs[name].result() for name in (
-            "small_signal", "dac", "pair_intercept", "post_amp_intercept", "bias_start"))
+        lo, bases = lo_run.result()
+        blocks = runs["small_signal"].result()
+        transfer_i, transfer_q = pool.submit(channel_transfers, folder, preamble, vdd, bases,
+                                             blocks["if_transimpedance_ohm"]).result()
+        trim, pair_v, post_v, start = (runs[name].result() for name in (
+            "dac", "pair_intercept", "post_amp_intercept", "bias_start"))
     except BaseException:
         pool.shutdown(cancel_futures=True)
         if transistors:
@@ -177,7 +248,7 @@ def main():
     # PARAMETERS
     # Those of the single macro's model bench, with each channel's conversion, intercept and LO lag its own. The
     # noise is off, as in the linearity record, so that a single short run reads the small I/Q differences.
-    channels = channel_parameters(lo, response)
+    channels = channel_parameters(transfer_i, transfer_q, blocks["gm_s"])
     parameters = {
         "gm_s": blocks["gm_s"],
         "if_resistance_ohm": blocks["if_resistance_ohm"],
@@ -238,8 +309,10 @@ def main():
     print(f"model_iip3_dbm = {min(iip3.values()):.4f}")
     for name, value in lo.items():
         print(f"{name} = {value:.6g}")
-    print(f"quad_gain_db_per_db = {response['gain_db_per_db']:.5f}")
-    print(f"quad_phase_deg_per_db = {response['phase_deg_per_db']:.5f}")
+    for node in BASES:
+        level, phasors = bases[node]
+        single.note(f"{node} at {level:.4f} V, harmonics 1 to {LO_HARMONICS} "
+                    + ", ".join(f"{1e3 * abs(phasor):.1f}" for phasor in phasors) + " mV")
     for name, value in parameters.items():
         print(f"{name} = {value:.6g}")
 

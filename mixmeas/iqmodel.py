@@ -3,6 +3,7 @@ import math
 import re
 
 from . import MeasureError
+from .spectrum import tone
 
 LO_FIGURES = ("lo_i_peak_v", "lo_q_peak_v", "lo_balance_db", "lo_phase_error_deg")
 OTHER_LO_FIGURES = ("lo_least_peak_v", "supply_ma")
@@ -39,39 +40,29 @@ def read_lo_figures(text, source="the LO deck"):
     return figures
 
 
-# QUAD AGAINST LO AMPLITUDE
-def quad_response(amplitude_low, conversion_low, amplitude_high, conversion_high):
-    """Slopes of the quad's complex conversion against LO amplitude, from runs at two amplitudes.
+# LO WAVEFORM AT THE QUAD BASES
+def harmonics(t, v, f_lo, t_start, t_stop, count):
+    """Complex peak amplitudes of the LO's first count harmonics, referred to t = 0."""
+    if count < 1:
+        raise MeasureError(f"{count} harmonics asked for")
+    return [tone(t, v, k * f_lo, t_start, t_stop) for k in range(1, count + 1)]
 
-    The gain slope is in dB per dB of LO and the phase slope in degrees per dB, the phase rising as the switching
-    moves earlier. Both hold around the geometric mean of the two amplitudes.
+
+# CHANNEL RUNS
+def channel_parameters(transfer_i, transfer_q, gm_s):
+    """Each channel's quad conversion and LO lag for the I/Q model from the core runs with its own LO.
+
+    A transfer is the complex IF current at the quad collectors over the complex RF voltage at the pins. The pair's
+    transconductance gm_s is taken out, so the conversion carries what the quad does to the RF current with the
+    channel's LO. The lag of I is the reference, so it is zero, and the lag of Q is the lead of Q's IF over I's.
     """
-    if not 0 < amplitude_low < amplitude_high:
-        raise MeasureError(f"LO amplitudes {amplitude_low:g} and {amplitude_high:g} V are not rising and positive")
-    if conversion_low == 0 or conversion_high == 0:
-        raise MeasureError("a quad run converted nothing")
-    span_db = 20 * math.log10(amplitude_high / amplitude_low)
+    if not gm_s > 0:
+        raise MeasureError(f"pair transconductance {gm_s:g} S is not positive")
+    if transfer_i == 0 or transfer_q == 0:
+        raise MeasureError("a channel run converted nothing")
     return {
-        "amplitude_v": math.sqrt(amplitude_low * amplitude_high),
-        "conversion": math.sqrt(abs(conversion_low) * abs(conversion_high)),
-        "gain_db_per_db": 20 * math.log10(abs(conversion_high) / abs(conversion_low)) / span_db,
-        "phase_deg_per_db": math.degrees(cmath.phase(conversion_high / conversion_low)) / span_db,
+        "quad_conversion_i": abs(transfer_i) / gm_s,
+        "quad_conversion_q": abs(transfer_q) / gm_s,
+        "lo_phase_deg_i": 0.0,
+        "lo_phase_deg_q": math.degrees(cmath.phase(transfer_q / transfer_i)) % 360,
     }
-
-
-def channel_parameters(lo, response):
-    """Each channel's quad conversion and LO lag for the I/Q model.
-
-    The LO deck's phase error is taken as positive when Q lags I by more than 90 degrees at the quad bases. The
-    lag of I is the reference, so it is zero.
-    """
-    result = {}
-    advance = {}
-    for channel in ("i", "q"):
-        level_db = 20 * math.log10(lo[f"lo_{channel}_peak_v"] / response["amplitude_v"])
-        result[f"quad_conversion_{channel}"] = response["conversion"] * 10 ** (response["gain_db_per_db"]
-                                                                               * level_db / 20)
-        advance[channel] = response["phase_deg_per_db"] * level_db
-    result["lo_phase_deg_i"] = 0.0
-    result["lo_phase_deg_q"] = 90 + lo["lo_phase_error_deg"] - (advance["q"] - advance["i"])
-    return result

@@ -64,12 +64,13 @@ def point(folder, parameters, if_hz):
 
 def draw(rows, title, out):
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
-    axes.plot([row["if_mhz"] for row in rows], [row["image_rejection_db"] for row in rows], "o-")
+    rejection = [row["image_rejection_db"] for row in rows]
+    axes.plot([row["if_mhz"] for row in rows], rejection, "o-")
     axes.axhline(LIMIT_DB, color="gray", linestyle="--", linewidth=1)
     axes.text(1, LIMIT_DB + 0.5, f"iq_image_rejection {LIMIT_DB} dB", color="gray", fontsize=8)
     axes.set_xlabel("IF (MHz), LO at 905 MHz, RF 906 to 925 MHz")
     axes.set_ylabel("Image rejection (dB)")
-    axes.set_ylim(bottom=LIMIT_DB - 5)
+    axes.set_ylim(min(*rejection, LIMIT_DB) - 5, max(*rejection, LIMIT_DB) + 5)
     axes.set_title(f"Model image rejection over the IF, {title}", fontsize=10)
     axes.grid(True, linewidth=0.3)
     figure.tight_layout()

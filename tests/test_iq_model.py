@@ -3,11 +3,12 @@ import math
 import subprocess
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from mixmeas import MeasureError
 from mixmeas.iq import image_rejection_db, iq_figures
-from mixmeas.iqmodel import channel_parameters, quad_response, read_lo_figures
+from mixmeas.iqmodel import channel_parameters, harmonics, read_lo_figures
 from mixmeas.waves import read_table
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -50,34 +51,40 @@ def test_lo_balance_against_amplitudes_fails():
         read_lo_figures(LO_TEXT.replace("lo_balance_db = 1.898631e-01", "lo_balance_db = -1.898631e-01"))
 
 
-# QUAD AGAINST LO AMPLITUDE
-def test_quad_response_slopes():
-    low = 0.60 * cmath.exp(1j * math.radians(10.0))
-    high = low * 10 ** (0.3 / 20) * cmath.exp(1j * math.radians(2.0))
-    response = quad_response(0.17, low, 0.17 * 10 ** (1 / 20), high)
-    assert response["gain_db_per_db"] == pytest.approx(0.3, abs=1e-9)
-    assert response["phase_deg_per_db"] == pytest.approx(2.0, abs=1e-9)
-    assert response["amplitude_v"] == pytest.approx(0.17 * 10 ** (1 / 40))
-    assert response["conversion"] == pytest.approx(0.60 * 10 ** (0.15 / 20))
+# LO HARMONICS
+def test_harmonics_of_a_clipped_lo():
+    t = np.linspace(0, 40e-9, 20001)
+    phase = 2 * np.pi * 905e6 * t + 0.3
+    lo = 0.2 * np.cos(phase) - 0.03 * np.cos(3 * phase + 0.5) + 0.01 * np.cos(5 * phase)
+    found = harmonics(t, lo, 905e6, 40e-9 - 18 / 905e6, 40e-9, 5)
+    assert abs(found[0]) == pytest.approx(0.2, abs=1e-5)
+    assert math.degrees(cmath.phase(found[0])) == pytest.approx(math.degrees(0.3), abs=0.01)
+    assert abs(found[1]) < 1e-5
+    assert found[2] == pytest.approx(-0.03 * cmath.exp(1j * (0.9 + 0.5)), abs=1e-5)
+    assert abs(found[4]) == pytest.approx(0.01, abs=1e-5)
 
 
-def test_quad_response_out_of_order_fails():
-    with pytest.raises(MeasureError, match="not rising"):
-        quad_response(0.19, 0.6, 0.17, 0.62)
+def test_no_harmonics_fails():
+    t = np.linspace(0, 40e-9, 2001)
+    with pytest.raises(MeasureError, match="0 harmonics"):
+        harmonics(t, np.cos(2 * np.pi * 905e6 * t), 905e6, 20e-9, 40e-9, 0)
 
 
-@pytest.mark.parametrize("swap", [False, True])
-def test_channel_parameters_follow_the_lo(swap):
-    lo = read_lo_figures(LO_TEXT)
-    if swap:
-        lo["lo_i_peak_v"], lo["lo_q_peak_v"] = lo["lo_q_peak_v"], lo["lo_i_peak_v"]
-        lo["lo_balance_db"] = -lo["lo_balance_db"]
-    response = {"amplitude_v": 0.183, "conversion": 0.64, "gain_db_per_db": 0.3, "phase_deg_per_db": 2.0}
-    result = channel_parameters(lo, response)
-    ratio_db = 20 * math.log10(result["quad_conversion_q"] / result["quad_conversion_i"])
-    assert ratio_db == pytest.approx(-0.3 * lo["lo_balance_db"], abs=1e-6)
+# CHANNEL PARAMETERS
+@pytest.mark.parametrize("lead, lag", [(93.0, 93.0), (-87.0, 273.0)])
+def test_channel_parameters_from_transfers(lead, lag):
+    transfer_i = 4.4e-3 * cmath.exp(0.4j)
+    transfer_q = 4.4e-3 * 10 ** (0.25 / 20) * cmath.exp(1j * (0.4 + math.radians(lead)))
+    result = channel_parameters(transfer_i, transfer_q, 7e-3)
+    assert result["quad_conversion_i"] == pytest.approx(4.4e-3 / 7e-3)
+    assert 20 * math.log10(result["quad_conversion_q"] / result["quad_conversion_i"]) == pytest.approx(0.25)
     assert result["lo_phase_deg_i"] == 0
-    assert result["lo_phase_deg_q"] == pytest.approx(90 - 0.7 + 2.0 * lo["lo_balance_db"], abs=1e-5)
+    assert result["lo_phase_deg_q"] == pytest.approx(lag, abs=1e-9)
+
+
+def test_channel_without_conversion_fails():
+    with pytest.raises(MeasureError, match="converted nothing"):
+        channel_parameters(4.4e-3, 0.0, 7e-3)
 
 
 # I/Q MODEL
@@ -111,8 +118,9 @@ def test_typical_channels_are_in_quadrature(model):
     assert result["quadrature_sign"] == 1
 
 
-@pytest.mark.parametrize("lag_i, lag_q, conversion_q", [(0.0, 92.5, 0.62), (2.5, 90.0, 0.68)])
-def test_channel_parameters_give_their_errors(model, lag_i, lag_q, conversion_q):
+@pytest.mark.parametrize("lag_i, lag_q, conversion_q, sign", [(0.0, 92.5, 0.62, 1), (2.5, 90.0, 0.68, 1),
+                                                               (0.0, 272.5, 0.62, -1)])
+def test_channel_parameters_give_their_errors(model, lag_i, lag_q, conversion_q, sign):
     table = model("+typical", "+noise_density_v=0", "+record_s=0.25e-6", "+stop_s=0.5e-6",
                   f"+lo_phase_deg_i={lag_i:g}", f"+lo_phase_deg_q={lag_q:g}", "+quad_conversion_i=0.65",
                   f"+quad_conversion_q={conversion_q:g}")
@@ -122,6 +130,7 @@ def test_channel_parameters_give_their_errors(model, lag_i, lag_q, conversion_q)
     assert result["phase_error_deg"] == pytest.approx(2.5, abs=0.05)
     assert result["image_rejection_db"] == pytest.approx(image_rejection_db(ratio, 2.5), abs=0.2)
     assert result["gain_db"] == pytest.approx(min(result["gain_i_db"], result["gain_q_db"]))
+    assert result["quadrature_sign"] == sign
 
 
 def test_channel_plusarg_left_out_stops_the_model(model):
