@@ -18,7 +18,8 @@ xlo lo_p lo_n lo_source
 xloadi ifi_p ifi_n if_load
 xloadq ifq_p ifq_n if_load
 
-.options reltol=1e-3
+* As in the single macro's wake bench, the tolerance is what the gain within 1 dB needs.
+.options reltol=3e-3
 
 .control
 set wr_singlescale

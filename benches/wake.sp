@@ -18,8 +18,9 @@ xrf rf_p rf_n ready rf_gated emf=14.14m
 xlo lo_p lo_n lo_source
 xload if_p if_n if_load
 
-* This long run needs no more accuracy than the gain within 1 dB.
-.options reltol=1e-3
+* This long run needs no more accuracy than the gain within 1 dB. At tt, reltol 3e-3 moved the gain by 0.04 dB and
+* the largest VCE by 8 mV against 1e-3, left the wake time as it was, and ran 465 s instead of 732 s.
+.options reltol=3e-3
 
 .control
 set wr_singlescale
