@@ -16,10 +16,10 @@ C {sg13g2_pr/cap_cmim.sym} -300 -130 0 0 {name=CCP
 model=cap_cmim
 spiceprefix=X
 m=1
-w=40u
-l=40u
+w=60u
+l=60u
 }
-T {2.4 pF coupling, 73 ohm at 905 MHz} -280 -140 0 0 0.18 0.18 {}
+T {5.4 pF coupling, 33 ohm at 905 MHz} -280 -140 0 0 0.18 0.18 {}
 N -400 -100 -300 -100 {}
 C {sg13g2_pr/rppd.sym} -200 -130 0 0 {name=RBP
 model=rppd
@@ -28,9 +28,9 @@ b=0
 m=1
 body=gnd
 w=1u
-l=8u
+l=16u
 }
-T {2.1 kohm from vb_quad} -180 -140 0 0 0.18 0.18 {}
+T {4.2 kohm from vb_quad, light on the network input} -180 -140 0 0 0.18 0.18 {}
 C {lab_pin.sym} -200 -160 0 0 {name=l1 lab=vb_quad}
 N -300 -160 -300 -180 {}
 N -300 -180 -120 -180 {}
@@ -42,8 +42,8 @@ C {sg13g2_pr/cap_cmim.sym} -300 70 0 0 {name=CCN
 model=cap_cmim
 spiceprefix=X
 m=1
-w=40u
-l=40u
+w=60u
+l=60u
 }
 T {as CCP} -280 60 0 0 0.18 0.18 {}
 N -400 100 -300 100 {}
@@ -54,7 +54,7 @@ b=0
 m=1
 body=gnd
 w=1u
-l=8u
+l=16u
 }
 T {as RBP} -180 60 0 0 0.18 0.18 {}
 C {lab_pin.sym} -200 40 0 0 {name=l3 lab=vb_quad}
@@ -81,18 +81,18 @@ b=0
 m=1
 body=gnd
 w=1u
-l=3.62u
+l=3.08u
 }
-T {1.0 kohm, pole 796 MHz with C1} 60 90 0 0 0.18 0.18 {}
+T {850 ohm, pole near 800 MHz with C10} 60 90 0 0 0.18 0.18 {}
 C {lab_pin.sym} 40 70 0 0 {name=l6 lab=drive_p}
 C {sg13g2_pr/cap_cmim.sym} 120 200 0 0 {name=C10
 model=cap_cmim
 spiceprefix=X
 m=1
-w=11.5u
-l=11.5u
+w=12.5u
+l=12.5u
 }
-T {200 fF} 140 190 0 0 0.18 0.18 {}
+T {236 fF} 140 190 0 0 0.18 0.18 {}
 C {lab_pin.sym} 120 170 0 1 {name=l7 lab=drive_n}
 N 40 130 40 250 {}
 N 40 250 40 270 {}
@@ -106,17 +106,17 @@ b=0
 m=1
 body=gnd
 w=1u
-l=5.55u
+l=4.72u
 }
-T {1.5 kohm, pole 1.02 GHz, above stage 1 to load it less} 60 290 0 0 0.18 0.18 {}
+T {1.27 kohm, pole near 1.02 GHz, above stage 1 to load it less} 60 290 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 120 400 0 0 {name=C20
 model=cap_cmim
 spiceprefix=X
 m=1
-w=8.3u
-l=8.3u
+w=9u
+l=9u
 }
-T {104 fF} 140 390 0 0 0.18 0.18 {}
+T {123 fF} 140 390 0 0 0.18 0.18 {}
 C {lab_pin.sym} 120 370 0 1 {name=l9 lab=mid3}
 N 40 330 40 450 {}
 N 40 450 40 500 {}
@@ -129,7 +129,7 @@ b=0
 m=1
 body=gnd
 w=1u
-l=3.62u
+l=3.08u
 }
 T {as R10} 260 90 0 0 0.18 0.18 {}
 C {lab_pin.sym} 240 70 0 0 {name=l10 lab=drive_p}
@@ -137,8 +137,8 @@ C {sg13g2_pr/cap_cmim.sym} 320 200 0 0 {name=C11
 model=cap_cmim
 spiceprefix=X
 m=1
-w=11.5u
-l=11.5u
+w=12.5u
+l=12.5u
 }
 T {as C10} 340 190 0 0 0.18 0.18 {}
 C {lab_pin.sym} 320 170 0 1 {name=l11 lab=drive_p}
@@ -154,15 +154,15 @@ b=0
 m=1
 body=gnd
 w=1u
-l=5.55u
+l=4.72u
 }
 T {as R20} 260 290 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 320 400 0 0 {name=C21
 model=cap_cmim
 spiceprefix=X
 m=1
-w=8.3u
-l=8.3u
+w=9u
+l=9u
 }
 T {as C20} 340 390 0 0 0.18 0.18 {}
 C {lab_pin.sym} 320 370 0 1 {name=l13 lab=mid0}
@@ -177,7 +177,7 @@ b=0
 m=1
 body=gnd
 w=1u
-l=3.62u
+l=3.08u
 }
 T {as R10} 460 90 0 0 0.18 0.18 {}
 C {lab_pin.sym} 440 70 0 0 {name=l14 lab=drive_n}
@@ -185,8 +185,8 @@ C {sg13g2_pr/cap_cmim.sym} 520 200 0 0 {name=C12
 model=cap_cmim
 spiceprefix=X
 m=1
-w=11.5u
-l=11.5u
+w=12.5u
+l=12.5u
 }
 T {as C10} 540 190 0 0 0.18 0.18 {}
 C {lab_pin.sym} 520 170 0 1 {name=l15 lab=drive_p}
@@ -202,15 +202,15 @@ b=0
 m=1
 body=gnd
 w=1u
-l=5.55u
+l=4.72u
 }
 T {as R20} 460 290 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 520 400 0 0 {name=C22
 model=cap_cmim
 spiceprefix=X
 m=1
-w=8.3u
-l=8.3u
+w=9u
+l=9u
 }
 T {as C20} 540 390 0 0 0.18 0.18 {}
 C {lab_pin.sym} 520 370 0 1 {name=l17 lab=mid1}
@@ -225,7 +225,7 @@ b=0
 m=1
 body=gnd
 w=1u
-l=3.62u
+l=3.08u
 }
 T {as R10} 660 90 0 0 0.18 0.18 {}
 C {lab_pin.sym} 640 70 0 0 {name=l18 lab=drive_n}
@@ -233,8 +233,8 @@ C {sg13g2_pr/cap_cmim.sym} 720 200 0 0 {name=C13
 model=cap_cmim
 spiceprefix=X
 m=1
-w=11.5u
-l=11.5u
+w=12.5u
+l=12.5u
 }
 T {as C10} 740 190 0 0 0.18 0.18 {}
 C {lab_pin.sym} 720 170 0 1 {name=l19 lab=drive_n}
@@ -250,15 +250,15 @@ b=0
 m=1
 body=gnd
 w=1u
-l=5.55u
+l=4.72u
 }
 T {as R20} 660 290 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 720 400 0 0 {name=C23
 model=cap_cmim
 spiceprefix=X
 m=1
-w=8.3u
-l=8.3u
+w=9u
+l=9u
 }
 T {as C20} 740 390 0 0 0.18 0.18 {}
 C {lab_pin.sym} 720 370 0 1 {name=l21 lab=mid2}
