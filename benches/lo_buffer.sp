@@ -65,12 +65,13 @@ end
 let awake_current_ma = 1e3 * mean(i(vcopy) * (time ge 2.9u)) / mean(time ge 2.9u)
 
 * IMPEDANCE AT THE FOLLOWER BASES, AWAKE
-* Differential, then common mode, from 0.1 to 6 GHz, with the pins on 50 ohm and then open
+* Differential, then common mode, with the pins on 50 ohm and then open. An emitter follower into a capacitive load
+* can turn negative well above the LO band, so the sweep runs to 40 GHz.
 alter vpd dc = 0
-ac dec 50 100meg 6g
+ac dec 50 100meg 40g
 let re_differential = vecmin(real(v(xdut.xanalog.xlobuf.bp)))
 alter ibasen acphase = 0
-ac dec 50 100meg 6g
+ac dec 50 100meg 40g
 let re_common = vecmin(real(v(xdut.xanalog.xlobuf.bp)))
 let base_re_min_ohm = ac1.re_differential
 if re_common < base_re_min_ohm
@@ -80,10 +81,10 @@ alterparam rsource = 1e9
 reset
 alter vpd dc = 0
 alter ibasen acphase = 180
-ac dec 50 100meg 6g
+ac dec 50 100meg 40g
 let re_differential = vecmin(real(v(xdut.xanalog.xlobuf.bp)))
 alter ibasen acphase = 0
-ac dec 50 100meg 6g
+ac dec 50 100meg 40g
 let re_common = vecmin(real(v(xdut.xanalog.xlobuf.bp)))
 let base_re_open_min_ohm = ac3.re_differential
 if re_common < base_re_open_min_ohm
