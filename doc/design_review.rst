@@ -297,3 +297,154 @@ are below, with figures from the extracted core unless a row says otherwise.
        the resized post-amplifier"). The offset bench holds 3 us after ready, and its measure bounds a sample
        whose fit leaves under 0.5 mV to go instead of refusing it.
      - offset bench, 30 samples at tt in CI; tests/test_offset.py
+
+Review of the next-stage plan
+-----------------------------
+
+The plan for the stage after sign-off (margins, then the I/Q pair) was read by one reviewer who had no part in it.
+P1, P2 and P5 concern a gain trim, which was not taken. P3 and P4 shaped the I/Q macro.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - A gain trim that holds R3 x C_EE constant would undo the deliberate temperature slope of the rsil loads,
+       moving the gain by +1.3 dB at -20 C and -1.35 dB at 85 C.
+     - risks gain, iip3
+     - Gain trim not taken.
+     - gain and iip3 benches at every corner
+   * - P2
+     - The gain, IIP3 and noise benches run the macro in reset, so they would never see a trimmed core.
+     - blocks iip3
+     - Gain trim not taken.
+     - none needed
+   * - P3
+     - One RC-CR stage leaves the I/Q amplitudes 1.8 dB apart at fast, and behind the buffer and the base network
+       the quads would get at most 0.116 V of LO.
+     - blocks iq_gain_error, iq_image_rejection
+     - Two polyphase stages with their poles either side of 905 MHz and tied inputs, so the amplitudes stay equal
+       at any RC. The quad bases take their DC through the network, with no second divider.
+     - lo_quadrature and iq benches at every corner (rows iq_lo_balance, iq_gain_error, iq_image_rejection)
+   * - P4
+     - Twice the analog leakage and twice the logic put the power-down current at 0.92 to 1.02 uA before the LO
+       buffer.
+     - risks iq_pd_current
+     - Logic behind a pd header with clamped outputs, as in the single macro. The powerdown bench reads the
+       analog part and the logic on their own ammeters.
+     - iq_powerdown bench at 85 C at every corner (idd_analog_ua, idd_logic_ua)
+   * - P5
+     - A 2.6% step of C_EE moves the gain by 0.21 dB, not 0.11 dB.
+     - cosmetic
+     - Gain trim not taken.
+     - none needed
+
+Review of the I/Q macro as designed
+-----------------------------------
+
+Once the I/Q macro had its LO path and benches, its plan (design note "I/Q macro") and the first LO design were
+read by a reviewer who saw only the specification and those two notes and worked cases by hand and with small
+runs of its own. The figures in the first column are the reviewer's estimates unless they name a bench. Q1 was
+also seen on the first run of the iq bench (phase error 5.77 degrees at tt).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - The polyphase network sets quadrature on the fundamental only. The flat-topped LO's third harmonic passes
+       it with the wrong phase relation, so the I and Q zero crossings stood about 72 degrees apart while the
+       fundamentals stood 89.4 degrees apart, and the quads follow the crossings.
+     - blocks iq_phase_error, iq_image_rejection
+     - A second-order low-pass around each follower takes the third harmonic from -16 to about -30 dBc at the
+       quads (design note "LO buffer and quadrature network"). The LO deck prints the third harmonic and the
+       zero-crossing error, and the IF phase is judged on the iq bench.
+     - iq bench at every corner and 2 mismatch samples; lo_quadrature bench
+   * - Q2
+     - A follower driving the capacitive network turns negative above 6 GHz, which a 0.1 to 6 GHz sweep can't
+       show.
+     - risks iq_lo_buffer_passive
+     - The lo_buffer bench sweeps to 40 GHz with the pins on 50 ohm and open. The first buffer read -229 ohm at
+       slow with the pins open, and a 21 kohm resistor from vcc at each base now holds it positive.
+     - lo_buffer bench at every corner (rows iq_lo_buffer_passive and iq_lo_buffer_passive_open)
+   * - Q3
+     - The LO pins are not terminated, so the level at the followers depends on the source, and the margin on the
+       LO amplitude is thin.
+     - risks iq_lo_amplitude
+     - The datasheet gives the LO port as a high-impedance input with its open-circuit level and waveform.
+     - lo_quadrature bench at every corner (row iq_lo_amplitude)
+   * - Q4
+     - The follower sinks were sized for the fundamental only, and the narrowed footers cut them further.
+     - risks iq_lo_amplitude, iq_lo_phase
+     - Sinks of 24 units with wider footers. With a sine at the pins the phase error was unchanged, so slewing
+       does not set it.
+     - lo_buffer and iq benches at every corner
+   * - Q5
+     - The power leaves out the logic's share.
+     - risks iq_power
+     - iq_power is read from the wake bench after ready, with the logic clocking in d_cosim behind its
+       transistor-level clock gate and buffers.
+     - iq_wake bench at tt (row iq_power)
+   * - Q6
+     - Nothing was seen to reset the gated logic at wake-up.
+     - risks iq_wake
+     - pd_in holds the sequencer's asynchronous clear until 10 to 15 ns after pd falls, as in the single macro,
+       and the routed wrapper's outputs are clamped while it is high.
+     - I/Q logic bench (pd and rst_n in every state, a second wake-up); iq_wake bench
+   * - Q7
+     - The followers' state before wake-up depends on how sleep began, which sets the step through the coupling
+       capacitors.
+     - risks iq_vce_wake
+     - The wake bench reaches power-down from a supply ramp with the LO running throughout, and reads every npn.
+     - iq_wake bench at every corner (row iq_vce_wake)
+   * - Q8
+     - Two mismatch samples can't show a margin against 3 degrees and 0.3 dB.
+     - risks iq_phase_error over mismatch
+     - The two fixed-seed samples stay in CI. The errors at the corners come from the LO path, which mismatch
+       moves by 0.1 degree at tt.
+     - iq bench, 2 samples at tt
+   * - Q9
+     - The four LO lines carry equal wire loads in the benches, while 10 fF more on one pair gives 0.31 dB and 1.06
+       degrees.
+     - risks iq_lo_balance, iq_phase_error
+     - The LO lines must be routed matched when the I/Q top is drawn. The datasheet lists this among the blocks not
+       yet drawn.
+     - none yet: the I/Q top level is not drawn
+   * - Q10
+     - A phase error without a sign passes a network that turns the wrong way, which keeps the image.
+     - risks iq_image_rejection
+     - Row iq_quadrature_sense holds Q leading I for the 915 MHz tone, and ``make iq-image`` measures the image
+       directly in the sideband that the receiver keeps.
+     - iq bench at every corner; record "Image rejection of the I/Q macro, measured directly"
+   * - Q11
+     - The single macro's IIP3 row is a different circuit from a channel of the I/Q macro.
+     - risks iip3 of the I/Q macro
+     - A two-channel IIP3 run takes about 30 minutes, so it is a record at slow outside CI, with the model's figure.
+     - ``make iq-iip3``
+   * - Q12
+     - The held-switched noise estimate does not count noise while the quads switch.
+     - risks iq_nf
+     - The I/Q noise bench adds the frozen-phase term of the single macro at the LO levels read from a transient
+       at the quad bases, with the hold currents found by a sweep.
+     - iq_noise bench at tt (row iq_nf)
+   * - Q13
+     - Both DACs step and both comparators strobe on the same edges over one bias cell.
+     - risks iq_offset
+     - The offset bench runs the whole I/Q macro with both channels on the shared bias, and the logic bench drives
+       I and Q to codes far apart in both orders.
+     - iq_offset bench, 3 samples at tt; I/Q logic bench
+   * - Q14
+     - No start-up row covers the bias cell under the loads of two channels and the LO buffer.
+     - risks startup
+     - Bench iq_startup with both channels' loads and the buffer's sinks.
+     - iq_startup bench at every corner (row iq_startup)

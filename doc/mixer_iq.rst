@@ -34,7 +34,8 @@ Ports
      - RF input, one termination near 50 ohm a pin for both pairs
    * - lo_p, lo_n
      - in
-     - LO input as in the single macro, 905 MHz, 0.4 Vpp open circuit a pin from 50 ohm
+     - LO input, 905 MHz, AC-coupled and not terminated (about 5 kohm a pin). The benches drive 0.4 Vpp open
+       circuit a pin from 50 ohm with flat tops and 110 ps edges, as for the single macro
    * - ifi_p, ifi_n, ifq_p, ifq_n
      - out
      - I and Q IF, each loaded with 10 kohm and 1 pF in the benches
@@ -43,7 +44,9 @@ LO path
 -------
 
 The LO pins are AC-coupled to two emitter followers and are not terminated, so the full open-circuit swing of the
-source reaches the followers. The followers feed the polyphase network through coupling capacitors. The network
+source reaches the followers. Each follower carries a second-order low-pass around it, because the polyphase
+network turns the LO's third harmonic the wrong way for quadrature and the quads switch on zero crossings, not on
+the fundamental. The followers feed the polyphase network through coupling capacitors. The network
 has two rppd and MIM stages with their poles either side of 905 MHz, so the I/Q phase error of the RC spread is
 scaled twice by (1 - x)/(1 + x). Both inputs of each polarity are tied, so each output sees an all-pass and the
 I and Q amplitudes stay equal at any RC. The quad bases take their DC from vb_quad through the network's own
@@ -92,11 +95,16 @@ single macro's iip3 row covers each channel's linearity in CI; the two-channel I
      - at least 30 dB
      - as above
      - iq
+   * - iq_quadrature_sense
+     - Q leads I at the IF for the 915 MHz tone
+     - +1
+     - all
+     - iq
    * - iq_power
-     - supply power
+     - supply power once calibrated, the logic clocking
      - at most 30 mW
      - tt
-     - iq
+     - iq_wake
    * - iq_lo_amplitude, iq_lo_balance, iq_lo_phase
      - LO fundamental at each quad's bases, both quads loading
      - at least 0.18 V peak, within 0.2 dB, within 2 degrees
@@ -138,10 +146,20 @@ single macro's iip3 row covers each channel's linearity in CI; the two-channel I
      - all
      - iq_stability
    * - iq_lo_buffer_passive
-     - least real part at the follower bases, 0.1 to 6 GHz
+     - least real part at the follower bases, 0.1 to 40 GHz, pins on 50 ohm and open
      - at least 0 ohm
      - all
      - lo_buffer
+   * - iq_startup
+     - bias cell with both channels and the LO buffer as its load
+     - at most 1 us
+     - all
+     - iq_startup
+   * - iq_model_irr
+     - model's image rejection against the transistors'
+     - within 3 dB
+     - tt
+     - iq_model
    * - iq_logic_bench, iq_logic_reset, iq_flow_violations, iq_slack_slow, iq_slack_fast
      - as the single macro's logic rows
      -
@@ -163,8 +181,9 @@ Power
    * - two channels with their tails, post-amplifiers and trim DACs, shared bias
      - 16.7
    * - LO buffer, network passive
-     - 1.4
-   * - total
-     - 18.1 (27.1 mW)
+     - 2.1
+   * - total, logic tied to reset
+     - 18.8 (28.15 mW)
 
-The total is the iq bench's power at tt on the extracted core.
+The total is the iq bench's power at tt on the extracted core, with the logic tied to its reset state. The row
+iq_power reads the wake bench after ready, where the logic clocks.

@@ -73,6 +73,41 @@ curves and the records made outside CI.
 
 Run: `.ci/run` on a clean clone with an empty HOME, 2026-12-24, commit bdbf922, 1795 s on 8 cores. Both configurations gave SIGNOFF PASS, and the five planted faults (pair_tail_footer, sar_early_decision, dac_unit_width, dac_half_polarity and the layout fault of signoff/mixer_core.toml) were caught. trim_range, model_cal_residual, iip3_margin and nf_dsb_corners are rows of the project's own configuration: the two DAC faults aim at the first two, and the last two hold IIP3 1 dB over the specification's limit and the noise estimate to 14 dB at every corner. scripts/results_table.py writes the table from the run's spec/values.csv.
 
+## I/Q macro
+
+mixer_iq puts two channels of the macro on one pair of RF pins for the image rejection of a low-IF receiver
+(895 MHz for a 915 MHz signal and a 905 MHz LO). One LO buffer drives both quads through a two-stage polyphase
+network, one bias cell serves both channels, and the logic runs both offset searches in the same clocks, so it
+wakes as fast as the single macro. The single macro keeps its own sign-off. Design note "I/Q macro" gives the
+plan and its rows.
+
+```
+ rf_p/rf_n ─► rf_input ─┬─► channel I: mixer_core, core_tail, if_filter, post_amp, trim_dac, comparator ─► ifi_p/ifi_n
+                        └─► channel Q: the same ───────────────────────────────────────────────────────► ifq_p/ifq_n
+ lo_p/lo_n ─► lo_buffer (followers with a low-pass each) ─► lo_quadrature (two polyphase stages) ─► both quads
+ bias (pd) ─► both channels and the LO buffer
+ cal_fsm_iq (clk 20 MHz) ◄─ comp_i, comp_q ; ─► trim_i, trim_q, half, fast_settle, cal_en, comp_en, strobe ; ready
+```
+
+| Port | Direction | Function |
+|---|---|---|
+| vcc, gnd, pd, clk, rst_n, ready | | as in the single macro |
+| rf_p, rf_n | input | RF input for both pairs, terminated near 50 ohm per pin on chip |
+| lo_p, lo_n | input | LO input, AC-coupled, not terminated (about 5 kohm per pin); benches drive 0.4 Vpp open circuit per pin from 50 ohm with real edges |
+| ifi_p, ifi_n, ifq_p, ifq_n | output | I and Q IF, each as the single macro's if_p/if_n; Q leads I for a signal above the LO |
+
+The table comes from the `signoff run signoff/mixer_iq.toml` of the CI run named below it, with the mixer core
+extracted in both channels and every other block its schematic. Mismatch rows give the range of their fixed-seed
+samples at tt.
+
+<!-- results table iq: begin -->
+<!-- results table iq: end -->
+
+The image rejection over the IF band, from the real-number model with the parameters of its bench at tt (design
+note "I/Q real-number model"):
+
+![Model image rejection over the band](doc/model_iq_band.png)
+
 ## Use
 
 Two commands do all the set-up on a machine with the tools below. The times are for 8 cores.
