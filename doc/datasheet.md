@@ -398,6 +398,93 @@ reads about 0.14 dB lower (design note "Gain window").
 The crossing of ff transistors with wcs passives at -20 C also read vce_wake 1.59 V before the comparator's
 collectors were decoupled (design note "Comparator kickback at wake-up"); it now reads 1.40 V.
 
+## I/Q macro
+
+mixer_iq is two channels of the macro on one pair of RF pins, for the image rejection of a low-IF receiver (895 MHz
+for a 915 MHz signal and a 905 MHz LO). Each channel is the single macro's signal path from the pair's bases to
+its IF pins, with its own trim DAC and comparator, and the core of each channel is the same drawn core. One bias
+cell serves both channels. The LO pins drive two emitter followers, each with a second-order low-pass against the
+LO's third harmonic, and a two-stage polyphase network of rppd and MIM gives the quads their I and Q LO. The logic
+(cal_fsm_iq) searches both trim codes on the same strobes, so the macro is ready as early as the single macro.
+
+```
+ rf_p/rf_n ─► rf_input ─┬─► channel I: mixer_core, core_tail, if_filter, post_amp, trim_dac, comparator ─► ifi_p/ifi_n
+                        └─► channel Q: the same ───────────────────────────────────────────────────────► ifq_p/ifq_n
+ lo_p/lo_n ─► lo_buffer (followers with a low-pass each) ─► lo_quadrature (two polyphase stages) ─► both quads
+ bias (pd) ─► both channels and the LO buffer
+ cal_fsm_iq (clk 20 MHz) ◄─ comp_i, comp_q ; ─► trim_i, trim_q, half, fast_settle, cal_en, comp_en, strobe ; ready
+```
+
+| Port | Direction | Function |
+|---|---|---|
+| vcc, gnd, pd, clk, rst_n, ready | | as in the single macro |
+| rf_p, rf_n | input | RF input for both pairs, terminated near 50 ohm per pin on chip |
+| lo_p, lo_n | input | LO input, AC-coupled and not terminated (about 5 kohm per pin) |
+| ifi_p, ifi_n, ifq_p, ifq_n | output | I and Q IF, each as the single macro's if_p/if_n, each loaded with 10 kohm and 1 pF in the benches |
+
+The LO port is a voltage input. The benches drive it as the single macro's, 0.4 Vpp open circuit per pin from
+50 ohm with flat tops and 110 ps edges, and the LO level at the quads follows the open-circuit level of the
+source. For a tone above the LO, Q leads I at the IF, so the receiver keeps the wanted signal in I - jQ.
+
+### Simulating the I/Q macro
+
+The macro is the subcircuit `mixer_iq` of spice/mixer_iq.sp:
+
+```
+xmixer vcc gnd rf_p rf_n lo_p lo_n ifi_p ifi_n ifq_p ifq_n pd clk rst_n ready mixer_iq
+```
+
+It needs what the single macro needs, with lo_buffer and lo_quadrature among the leaf netlists,
+build/logic/cal_cosim_iq.vvp in place of cal_cosim.vvp, and spice/cal_logic_iq.sp and
+spice/cal_logic_iq_routed.sp, which spice/mixer_iq.sp includes. `mixer_iq_routed` puts the routed logic at
+transistor level (build/flow_iq/cal_fsm_iq_routed.spice, from `make flow-iq`). benches/iq.sp is a short example
+with the logic tied to its reset state.
+
+### Rows and results
+
+The rows are the project's own (signoff/mixer_iq.toml) at the corners of the single macro. The table comes from the
+CI run named under it, with the core extracted in both channels and every other block its schematic.
+
+<!-- results table iq: begin -->
+<!-- results table iq: end -->
+
+| Row | What it measures |
+|---|---|
+| iq_gain | least of the I and Q conversion gains, one 915 MHz tone at -30 dBm, logic in reset (iq bench, 0.5 us) |
+| iq_gain_error, iq_phase_error | I/Q amplitude ratio and deviation from quadrature of the 10 MHz IF phasors |
+| iq_image_rejection | (1 + 2g cos phi + g^2) / (1 - 2g cos phi + g^2) from those two |
+| *_mismatch | the same three at tt over two fixed-seed mismatch samples |
+| iq_quadrature_sense | +1 when Q leads I at the IF for the 915 MHz tone |
+| iq_lo_amplitude, iq_lo_balance, iq_lo_phase | LO fundamental between each quad's bases, both quads loading the network (lo_quadrature bench) |
+| iq_rf_port | least real part of the RF input, differential and common mode, 0.1 to 6 GHz |
+| iq_stability | least phase margin of both post-amplifier loops and of the bias loop with both channels' loads |
+| iq_lo_buffer_passive, iq_lo_buffer_passive_open | least real part at the LO follower bases, 0.1 to 40 GHz, LO pins on 50 ohm and open |
+| iq_startup | bias cell with both channels and the LO buffer as its load, settling after power-up and PD release |
+| iq_pd_current, iq_vce_powerdown | supply current and largest npn VCE asleep at 85 C, logic routed at transistor level with the clock running |
+| iq_offset | each channel's IF offset after calibration, LO pins at DC, three mismatch samples at tt |
+| iq_wake, iq_function, iq_vce_wake, iq_power | whole macro with its logic from power-down: both channels within 1 dB of their final gain, that gain, the largest npn VCE, and the supply power after ready |
+| iq_nf | DSB noise figure of each channel, estimated as for the single macro with the LO levels read from a transient |
+| iq_model_irr | the real-number model's image rejection against the transistors' at tt |
+| iq_logic_*, iq_flow_*, iq_slack_* | the I/Q logic's self-checking bench and reset test, and its stock flow |
+
+The image rejection over the IF band, from the real-number model with the parameters of its bench at tt (design
+note "I/Q real-number model"):
+
+![Model image rejection over the band](model_iq_band.png)
+
+### Records outside CI
+
+| Record | What it runs |
+|---|---|
+| make iq-iip3 | the two-tone bench on both channels at slow, about 30 minutes, against the specification's -2 dBm |
+| make iq-image | the iq bench with its tone at 915 MHz and at the 895 MHz image, the direct image rejection against the figure from g and phi |
+
+### Not yet drawn
+
+The I/Q top level, the LO buffer and the network are schematics. When they are drawn, the four LO lines from the
+network to the quads must be routed matched, because 10 fF more on one pair of lines gives about 0.3 dB and 1
+degree of I/Q error.
+
 ## Not yet met
 
 signoff/pending lists every figure not yet met, with its reason and best figure, and CI prints it:
