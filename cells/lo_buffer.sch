@@ -70,9 +70,21 @@ T {296 fF from the emitter, feedback arm that peaks the LO} -80 -230 0 0 0.18 0.
 C {lab_pin.sym} -100 -240 0 0 {name=lP4 lab=lo_bp}
 N -60 -120 -60 -90 {}
 N -60 -90 -60 0 {}
-N -60 0 -20 0 {}
+N -40 0 -20 0 {}
+C {lab_pin.sym} -40 0 0 0 {name=lP20 lab=qbp}
 N -60 -90 80 -90 {}
-N 80 -90 80 0 {}
+C {sg13g2_pr/rppd.sym} 80 -60 0 0 {name=RSTP
+model=rppd
+spiceprefix=X
+b=0
+m=1
+body=gnd
+w=1u
+l=3.6u
+}
+T {1 kohm base stopper, holds the base real part above 0 past 10 GHz} 90 -110 0 0 0.18 0.18 {}
+N 80 -30 80 0 {}
+C {lab_pin.sym} 80 0 0 0 {name=lP21 lab=qbp}
 N 80 0 100 0 {}
 C {lab_pin.sym} 80 -90 0 1 {name=lP5 lab=bp}
 C {sg13g2_pr/cap_cmim.sym} -100 30 0 0 {name=CGP
@@ -85,16 +97,16 @@ l=3.5u
 T {19 fF base to ground, sets the Q with the base capacitance} -80 70 0 0 0.18 0.18 {}
 N -100 0 -60 0 {}
 C {lab_pin.sym} -100 60 0 0 {name=lP6 lab=gnd}
-C {sg13g2_pr/rppd.sym} -180 30 0 0 {name=RDP
-model=rppd
+C {sg13g2_pr/rhigh.sym} -180 30 0 0 {name=RDP
+model=rhigh
 spiceprefix=X
 b=0
 m=1
 body=gnd
-w=1u
-l=75u
+w=0.5u
+l=20u
 }
-T {21 kohm from vcc, keeps the base lossy with the pins open} -330 80 0 0 0.18 0.18 {}
+T {59 kohm from vcc, damps the common mode near 5 GHz, rhigh for its small area} -330 80 0 0 0.18 0.18 {}
 C {lab_pin.sym} -180 60 0 0 {name=lP19 lab=vcc}
 N -180 0 -100 0 {}
 C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=QP1
@@ -203,9 +215,21 @@ T {as CFP} 620 -230 0 0 0.18 0.18 {}
 C {lab_pin.sym} 600 -240 0 0 {name=lN4 lab=lo_bn}
 N 640 -120 640 -90 {}
 N 640 -90 640 0 {}
-N 640 0 680 0 {}
+N 660 0 680 0 {}
+C {lab_pin.sym} 660 0 0 0 {name=lN20 lab=qbn}
 N 640 -90 780 -90 {}
-N 780 -90 780 0 {}
+C {sg13g2_pr/rppd.sym} 780 -60 0 0 {name=RSTN
+model=rppd
+spiceprefix=X
+b=0
+m=1
+body=gnd
+w=1u
+l=3.6u
+}
+T {as RSTP} 790 -110 0 0 0.18 0.18 {}
+N 780 -30 780 0 {}
+C {lab_pin.sym} 780 0 0 0 {name=lN21 lab=qbn}
 N 780 0 800 0 {}
 C {lab_pin.sym} 780 -90 0 1 {name=lN5 lab=bn}
 C {sg13g2_pr/cap_cmim.sym} 600 30 0 0 {name=CGN
@@ -218,14 +242,14 @@ l=3.5u
 T {as CGP} 620 70 0 0 0.18 0.18 {}
 N 600 0 640 0 {}
 C {lab_pin.sym} 600 60 0 0 {name=lN6 lab=gnd}
-C {sg13g2_pr/rppd.sym} 520 30 0 0 {name=RDN
-model=rppd
+C {sg13g2_pr/rhigh.sym} 520 30 0 0 {name=RDN
+model=rhigh
 spiceprefix=X
 b=0
 m=1
 body=gnd
-w=1u
-l=75u
+w=0.5u
+l=20u
 }
 T {as RDP} 370 80 0 0 0.18 0.18 {}
 C {lab_pin.sym} 520 60 0 0 {name=lN19 lab=vcc}

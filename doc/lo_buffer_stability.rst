@@ -41,6 +41,13 @@ around each follower needs a base node of high impedance. With no resistor at th
 open was -17 ohm at tt (scratch run), and RDP and RDN (21 kohm from vcc) bring it back above zero. Any lower value
 takes LO amplitude, which is already short at slow.
 
+The table above is from the 6 GHz sweep. Swept to 40 GHz, the same version read -8.8 ohm (pins on 50 ohm) and
+-9.9 ohm (open) at slow near 13 GHz. The bases are now reached through 1 kohm stoppers (RSTP, RSTN) from bp and
+bn, where the testbench probes, and RDP and RDN are rhigh at about 59 kohm. With the 40 GHz sweep this gives
+29.6 / 19.6 ohm at tt and 34.1 / 23.3 ohm at slow (pins on 50 ohm / open). The stopper damps the differential mode
+above 10 GHz, and RDP is still needed for the common mode near 5 GHz (see the note "LO buffer and quadrature
+network", section Base stopper).
+
 Follower input alone
 --------------------
 

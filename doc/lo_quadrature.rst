@@ -23,8 +23,9 @@ without it.
 
 The filter relies on the follower's gain being close to one. Its Q therefore depends on the base node staying at
 high impedance, and any resistor at the base lowers the LO. The bias resistor RBP sits at the filter input for this
-reason, and RDP (21 kohm) at the base is the least damping that keeps the real part at the base positive with the
-pins open (see the note "LO buffer stability").
+reason. The follower bases are reached through a 1 kohm stopper (RSTP) from the filter's base node bp, and RDP
+(rhigh, about 59 kohm) damps bp itself. Both keep the real part at bp positive to 40 GHz with the pins open (see
+the note "LO buffer stability").
 
 Sizes
 -----
@@ -53,9 +54,12 @@ Sizes
    * - CGP, CGN
      - MIM 3.5 x 3.5 um, 19 fF
      - base to ground, sets the Q with the base capacitance
+   * - RSTP, RSTN
+     - rppd 1 x 3.6 um, 1.0 kohm
+     - base stopper, holds the real part at bp above 0 from 10 to 40 GHz
    * - RDP, RDN
-     - rppd 1 x 75 um, 21 kohm
-     - base damping for the pins-open case
+     - rhigh 0.5 x 20 um, 59 kohm
+     - damping of the common mode near 5 GHz, rhigh for its small area
    * - QP1/QP2, QN1/QN2
      - two npn13G2 units a follower
      - 1.0 mA a follower at tt with the sinks below
@@ -304,6 +308,114 @@ run as ``signoff sim signoff/mixer_iq.toml lo_buffer --corner CORNER --out /tmp/
 The current asleep is read from the operating point with pd high. After a supply ramp the emitters first sit
 within a few tens of mV of vcc and only drift down to that operating point on the sink leakage, over
 milliseconds, so a transient window reads the charging current of the network's coupling capacitors instead.
+
+Base stopper
+------------
+
+After the lo_buffer testbench was extended to sweep to 40 GHz, the version with RDP at 21 kohm (rppd) read
+-8.8 ohm at bp with the pins on 50 ohm and -9.9 ohm with them open at slow, both near 13 GHz. The same version gave
+0.146 V at the quads at slow. We replaced the shunt damping by a 1 kohm stopper between bp and the follower bases
+and moved RDP to rhigh at about 59 kohm. Scratch runs at slow (copies of the generated decks with the buffer edited
+and ideal stoppers) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Base network at slow
+     - lo_least_peak_v (V)
+     - least real part, 50 ohm / open (ohm)
+   * - RDP 21 kohm rppd, no stopper
+     - 0.146
+     - -8.8 / -9.9
+   * - no RDP, stopper 100 ohm
+     - 0.187
+     - -18.9 / -23.4 (common mode, 7 GHz)
+   * - no RDP, stopper 500 ohm
+     - 0.184
+     - -3.5 / -12.2 (common mode, 5 GHz)
+   * - RDP 38 kohm rppd, stopper 500 ohm
+     - 0.141
+     - 7.5 / 4.2
+   * - RDP 37 kohm rhigh, stopper 500 ohm
+     - 0.169
+     - 8.4 / 2.8
+   * - RDP 60 kohm rhigh, stopper 1 kohm
+     - 0.172
+     - 25.2 / 14.9
+   * - RDP 120 kohm rhigh, stopper 1 kohm
+     - 0.172
+     - 20.2 / 9.4
+
+The stopper alone clears the differential mode but leaves the common mode negative near 5 to 7 GHz, where the
+shunt at bp is the effective damping. A long rppd shunt costs most of the LO through its own capacitance at bp, so
+RDP is now rhigh of a few square microns.
+
+The figures below come from the extracted mixer core (capacitance only), with every other block from its
+schematic, run as ``signoff sim signoff/mixer_iq.toml lo_quadrature lo_buffer --corner CORNER`` and ``signoff sim
+signoff/mixer_iq.toml iq --corner CORNER`` after ``make netlists``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - Target
+   * - lo_least_peak_v (V)
+     - 0.2071
+     - 0.1688
+     - 0.2264
+     - at least 0.18
+   * - lo_phase_error_deg (deg)
+     - -0.41
+     - 0.71
+     - 0.44
+     - within 2
+   * - base_re_min_ohm (ohm)
+     - 29.6
+     - 34.1
+     - 29.3
+     - above 0
+   * - base_re_open_min_ohm (ohm)
+     - 19.6
+     - 23.3
+     - 19.9
+     - above 0
+   * - pd_current_na (nA)
+     - 0.51
+     - 0.021
+     - 25.7
+     - well under 100 at fast, 85 C
+   * - vce_wake_v (V)
+     - 0.86
+     - 0.90
+     - 0.80
+     - at most 1.5
+   * - phase_error_deg, iq (deg)
+     - 0.98
+     - 2.66
+     - 0.54
+     - at most 3
+   * - image_rejection_db, iq (dB)
+     - 39.8
+     - 32.6
+     - 44.6
+     - at least 30
+   * - gain_error_db, iq (dB)
+     - 0.097
+     - 0.067
+     - 0.061
+     - at most 0.3
+   * - power_mw, iq (mW)
+     - 28.17
+     - 23.36
+     - 33.76
+     - at most 29.6 at tt
+
+The LO still misses 0.18 V at slow (0.169 V, against 0.146 V before), and the base margin is now positive over
+the full 40 GHz sweep. Closing the rest at slow needs either a filter tuned higher, so that its peak stays near
+905 MHz at the slow RC, or a lower-impedance network with more follower current.
 
 Design notes and failures
 -------------------------
