@@ -96,6 +96,9 @@ it less. I leads Q.
 Results
 -------
 
+The figures of this section are those of the Sallen-Key version before the base stopper was added. The section
+"Base stopper" gives the present buffer, and the I/Q rows of the CI run are in the datasheet.
+
 The figures come from the extracted mixer core (capacitance only), with every other block from its schematic, the
 whole analog part of mixer_iq as the load and the logic held in reset. They were printed by the testbench
 benches/lo_quadrature.sp, run as ``signoff sim signoff/mixer_iq.toml lo_quadrature --corner CORNER --out
