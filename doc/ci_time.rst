@@ -1,18 +1,81 @@
 CI time
 =======
 
-The specification aims CI at 30 minutes. The clean-clone ``.ci/run`` at commit bdbf922 (8 cores, empty HOME, no
-other load) took 1795 s: about 90 s for the build and the tests, then 1372 s for the benches of signoff/mixer.toml
-and 334 s for its four planted faults, with signoff/mixer_core.toml running beside them. That is 5 s under the aim.
-The run before the post-amplifier was resized took 1552 s at commit a162613. Since then the noise bench runs at
-three corners, the offset bench holds 3 us after ready instead of 2 us, the model bench runs eight model wake-ups,
-and a fourth fault reruns the model bench at every corner, while the IIP3 runs got shorter.
+The specification aims CI at 30 minutes. With the I/Q macro, the clean-clone ``.ci/run`` at commit 3cfad4e
+(8 cores, empty HOME, no other load) took 2407 s: about 240 s for the build and the tests, then 1931 s for the
+benches of signoff/mixer.toml and 378 s for its four faults, with signoff/mixer_iq.toml (1726 s of benches, 153 s
+of faults) and signoff/mixer_core.toml running beside them. That is 607 s over the aim, so signoff/pending holds
+ci_time. The CPU time was not measured. Both configurations ran side by side on 8 slots each, so every core was busy
+for most of the run, which bounds it by 8 x 2407 s, about 321 core-minutes, and puts it well over the 200
+core-minutes that the team keeps to. The runs' own times add up to 26,800 s with about two runs a core.
+
+Before the I/Q macro, the run at commit bdbf922 took 1795 s: about 90 s for the build and the tests, then 1372 s
+for the benches of signoff/mixer.toml and 334 s for its four planted faults.
+
+I/Q macro
+---------
+
+Each run of the I/Q macro solves about twice the equations of the single macro. The table gives each run's time in
+the CI run at 3cfad4e, with up to 16 runs at once on 8 cores, and the time-out of signoff/mixer_iq.toml. Quiet
+runs in the main worktree, with two or three other runs on the machine, took 749 to 790 s for the wake bench at tt
+and fast, 148 to 215 s for the iq bench, 327 s for the model bench and 105 to 115 s for an offset sample.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Seconds a run in CI
+     - Time-out
+   * - iq_wake (2.7 us, reltol 3e-3)
+     - 3
+     - 1651 to 1720
+     - 60 min
+   * - iq_noise
+     - 1
+     - 745
+     - 30 min
+   * - iq_model (with the transistor iq deck)
+     - 1
+     - 709
+     - 20 min
+   * - iq (0.5 us, logic tied off)
+     - 3 and 2 mismatch samples
+     - 378 to 455
+     - 20 min
+   * - iq_offset (3 us after ready)
+     - 3 samples at tt
+     - 217 to 236
+     - 20 min
+   * - iq_powerdown
+     - 3
+     - 210 to 248
+     - 30 min
+   * - iq_flow
+     - 1
+     - 184
+     - 10 min
+   * - lo_quadrature, lo_buffer
+     - 3 each
+     - 74 to 164
+     - 30 min
+   * - iq_rf_port, iq_stability, iq_startup, iq_logic
+     - 3 each, iq_logic once
+     - 1 to 11
+     - 30 min
+   * - fault quadrature_branch_swap (iq bench)
+     - 3
+     - 135 to 149
+     -
+
+The single macro's runs in the same CI run: wake 657 to 745 s, iip3 1028 to 1083 s, offset 128 to 212 s a sample,
+model 302 to 316 s, gain 320 to 354 s, powerdown 108 to 172 s.
 
 Where the time goes
 -------------------
 
-Each ngspice run of the whole macro solves about 2250 equations, and loading the HBT and MOS models takes most of
-its time. Wherever the 905 MHz LO runs, the time step follows the LO edges (14 ps on the edges, 43 ps on the flat
+Each ngspice run of the whole macro solves about 2250 equations. Loading the kit's models takes about 2 s, so the
+time steps take nearly all of a run. Wherever the 905 MHz LO runs, the time step follows the LO edges (14 ps on the edges, 43 ps on the flat
 tops). signoff starts the runs in the order of the specification's rows, on 8 slots, and each fault gets 2 cores.
 
 The table gives each run's time in the CI run at bdbf922, with 8 runs at once, and the time-out that
@@ -98,6 +161,17 @@ Attempts
        linearity"): 385 to 420 s a run instead of 940 to 990 s
      - 1795 s at commit bdbf922, with three more noise runs, a longer offset hold, the model's wake-ups and a
        fourth fault added
+   * - 6
+     - The wake benches of both macros at reltol 3e-3 instead of 1e-3. At tt the single macro's gain moved by
+       0.04 dB, its largest VCE by 8 mV and its wake time not at all, and the run took 465 s instead of 732 s. The
+       I/Q wake bench took 749 to 790 s a run in the main worktree, where the first buffer at 1e-3 had taken 1783 s
+       at tt.
+     - part of the run at 3cfad4e
+   * - 7
+     - The I/Q macro's runs shortened to what each figure needs: one 0.5 us iq run gives gain, gain and phase
+       error, image rejection and the sense of quadrature; two-channel IIP3 and the image run are records outside
+       CI; noise and the model run at tt only; three offset samples
+     - 2407 s at commit 3cfad4e, 607 s over the aim
 
 The changes of attempt 4:
 

@@ -123,7 +123,16 @@ parameters as plusargs to model_iq.plusargs in its folder.
 Results
 -------
 
-Every figure in the table is from the model except the transistor column, and every cell was its schematic (the
+With the present LO buffer (Sallen-Key filter and base stopper), the CI run at commit a15c9cf (bench iq_model at
+tt, core extracted, other cells schematic) gave a model image rejection of 36.66 dB (gain error 0.169 dB, phase
+error 1.26 degrees) against 39.80 dB from the transistor deck (gain error 0.097 dB, phase error 0.98 degrees), so
+irr_difference_db reads 3.14 dB, over the 3 dB of iq_model_irr. The model puts the I/Q gain error 0.07 dB above the
+transistors', which the model's channel runs take from the quad-base harmonics, and that is where the gap comes
+from. The row stays in signoff/pending. The same bench read 2.73 dB on the buffer before the base stopper (sign-off
+run in the main worktree, core extracted), and model_iip3_dbm read -0.22 dBm at tt in both.
+
+The figures below are from the first buffer, before the Sallen-Key filter. Every figure in the table is from the
+model except the transistor column, and every cell was its schematic (the
 core was not extracted). Each row was made with the bench of commit 98707d8 by ``signoff sim CONFIG model_iq --corner CORNER
 --schematic``, where CONFIG is a configuration outside the repository that includes signoff/mixer_iq.limits.toml,
 lists the cells of the single macro's model bench with lo_buffer and lo_quadrature, and declares this bench. For
@@ -197,7 +206,8 @@ The plot is generated. ``python3 scripts/model_iq_band.py PLUSARGS --title tt`` 
 model_iq.plusargs of the tt run above, with the IF stepped from 1 to 20 MHz (RF 906 to 925 MHz, LO at 905 MHz)
 and each point read from 0.5 to 1.5 us. It took 72 s for 11 model runs, two at a time. All from the model, the
 image rejection stays at 21.48 dB within 0.01 dB, because both channels share every IF parameter and the lags are
-fixed at 905 MHz.
+fixed at 905 MHz. The plot now in the datasheet was redrawn the same way from the model_iq.plusargs of the CI run at
+a15c9cf, with the present buffer: 36.67 dB from 1 to 20 MHz within 0.01 dB.
 
 Failures met while building the bench
 -------------------------------------

@@ -51,12 +51,12 @@ curves and the records made outside CI.
 | offset | ≤ 10 | 0.0563 to 3.87 |  |  | mV | extracted core, other blocks schematic |
 | offset_precal | reported | 0.224 to 26.5 |  |  | mV | extracted core, other blocks schematic |
 | wake | ≤ 3 | 2.15 | 2.15 | 2.1 | us | extracted core, other blocks schematic |
-| function_typ | ≥ 6 | 9.09 |  |  | dB | extracted core, other blocks schematic |
-| function | ≥ 6 | 9.09 | 9.84 | 8 | dB | extracted core, other blocks schematic |
+| function_typ | ≥ 6 | 9.13 |  |  | dB | extracted core, other blocks schematic |
+| function | ≥ 6 | 9.13 | 9.89 | 8.06 | dB | extracted core, other blocks schematic |
 | power | ≤ 14 | 12.8 |  |  | mW | extracted core, other blocks schematic |
 | pd_current | ≤ 1 | 0.121 | 0.0331 | 0.531 | uA | extracted core, other blocks schematic |
 | vce_powerdown | ≤ 1.5 | 0.74 | 0.838 | 0.618 | V | extracted core, other blocks schematic |
-| vce_wake | ≤ 1.5 | 1.35 | 1.38 | 1.38 | V | extracted core, other blocks schematic |
+| vce_wake | ≤ 1.5 | 1.34 | 1.38 | 1.38 | V | extracted core, other blocks schematic |
 | stability | ≥ 45 | 58 | 56.1 | 61.1 | deg | extracted core, other blocks schematic |
 | startup | ≤ 1 | 0.314 | 0.193 | 0.176 | us | extracted core, other blocks schematic |
 | model_gain | ≤ 0.5 | 0.164 | 0.388 | 0.025 | dB | model against the extracted core |
@@ -71,7 +71,7 @@ curves and the records made outside CI.
 | nf_dsb_corners | ≤ 14 | 12.9 | 12.4 | 13.7 | dB | extracted core, other blocks schematic |
 <!-- results table: end -->
 
-Run: `.ci/run` on a clean clone with an empty HOME, 2026-12-24, commit bdbf922, 1795 s on 8 cores. Both configurations gave SIGNOFF PASS, and the five planted faults (pair_tail_footer, sar_early_decision, dac_unit_width, dac_half_polarity and the layout fault of signoff/mixer_core.toml) were caught. trim_range, model_cal_residual, iip3_margin and nf_dsb_corners are rows of the project's own configuration: the two DAC faults aim at the first two, and the last two hold IIP3 1 dB over the specification's limit and the noise estimate to 14 dB at every corner. scripts/results_table.py writes the table from the run's spec/values.csv.
+Run: `.ci/run` on a clean clone with an empty HOME, 2026-12-24, commit 3cfad4e, 2407 s on 8 cores. signoff/mixer.toml and signoff/mixer_core.toml gave SIGNOFF PASS and their five planted faults were caught. signoff/mixer_iq.toml gave SIGNOFF OPEN, with iq_lo_amplitude and iq_model_irr in signoff/pending, and its two planted faults were caught. trim_range, model_cal_residual, iip3_margin and nf_dsb_corners are rows of the project's own configuration: the two DAC faults aim at the first two, and the last two hold IIP3 1 dB over the specification's limit and the noise estimate to 14 dB at every corner. scripts/results_table.py writes the tables from the run's spec/values.csv.
 
 ## I/Q macro
 
@@ -101,6 +101,39 @@ extracted in both channels and every other block its schematic. Mismatch rows gi
 samples at tt.
 
 <!-- results table iq: begin -->
+| Row | Limit | tt | slow | fast | Unit | Source |
+|---|---|---|---|---|---|---|
+| iq_wake | ≤ 3 | 2.14 to 2.16 | 2.15 to 2.16 | 2.09 to 2.11 | us | extracted core, other blocks schematic |
+| iq_function | ≥ 6 | 8.59 to 8.7 | 9.26 to 9.33 | 7.58 to 7.64 | dB | extracted core, other blocks schematic |
+| iq_power | ≤ 30 | 28.2 |  |  | mW | extracted core, other blocks schematic |
+| iq_vce_wake | ≤ 1.5 | 1.38 | 1.37 | 1.38 | V | extracted core, other blocks schematic |
+| iq_gain | ≥ 6 | 8.57 | 9.24 | 7.55 | dB | extracted core, other blocks schematic |
+| iq_gain_error | ≤ 0.3 | 0.0972 | 0.0669 | 0.0614 | dB | extracted core, other blocks schematic |
+| iq_phase_error | ≤ 3 | 0.982 | 2.66 | 0.543 | deg | extracted core, other blocks schematic |
+| iq_image_rejection | ≥ 30 | 39.8 | 32.6 | 44.6 | dB | extracted core, other blocks schematic |
+| iq_gain_error_mismatch | ≤ 0.3 | 0.127 to 0.139 |  |  | dB | extracted core, other blocks schematic |
+| iq_phase_error_mismatch | ≤ 3 | 0.369 to 0.917 |  |  | deg | extracted core, other blocks schematic |
+| iq_image_rejection_mismatch | ≥ 30 | 38.9 to 41.9 |  |  | dB | extracted core, other blocks schematic |
+| iq_quadrature_sense | ≥ 1 | 1 | 1 | 1 |  | extracted core, other blocks schematic |
+| iq_lo_amplitude | ≥ 0.18 | 0.207 | 0.169 | 0.226 | V | extracted core, other blocks schematic |
+| iq_lo_balance | ≤ 0.2 | 0.00505 | 0.00479 | 0.00692 | dB | extracted core, other blocks schematic |
+| iq_lo_phase | ≤ 2 | 0.411 | 0.712 | 0.444 | deg | extracted core, other blocks schematic |
+| iq_rf_port | ≥ 0 | 18.5 | 19.7 | 17.2 | ohm | extracted core, other blocks schematic |
+| iq_nf | ≤ 14 | 13.2 to 13.3 |  |  | dB | extracted core, other blocks schematic |
+| iq_stability | ≥ 45 | 58.1 | 56.1 | 61.1 | deg | extracted core, other blocks schematic |
+| iq_lo_buffer_passive | ≥ 0 | 29.6 | 34.1 | 29.3 | ohm | extracted core, other blocks schematic |
+| iq_lo_buffer_passive_open | ≥ 0 | 19.6 | 23.3 | 19.9 | ohm | extracted core, other blocks schematic |
+| iq_startup | ≤ 1 | 0.326 | 0.221 | 0.224 | us | extracted core, other blocks schematic |
+| iq_pd_current | ≤ 1 | 0.219 | 0.058 | 0.973 | uA | extracted core, other blocks schematic |
+| iq_vce_powerdown | ≤ 1.5 | 0.641 | 0.664 | 0.618 | V | extracted core, other blocks schematic |
+| iq_offset | ≤ 10 | 0.96 to 2.35 |  |  | mV | extracted core, other blocks schematic |
+| iq_offset_precal | reported | 5.1 to 19.8 |  |  | mV | extracted core, other blocks schematic |
+| iq_model_irr | ≤ 3 | 3.14 |  |  | dB | model against the extracted core |
+| iq_logic_bench | ≤ 0 | 0 |  |  |  | RTL in Icarus |
+| iq_logic_reset | ≤ 0 | 0 |  |  |  | RTL in Icarus |
+| iq_flow_violations | ≤ 0 | 0 |  |  |  | routed logic |
+| iq_slack_slow | ≥ 0 | 0.282 |  |  | ns | routed logic |
+| iq_slack_fast | ≥ 0 | 0.128 |  |  | ns | routed logic |
 <!-- results table iq: end -->
 
 The image rejection over the IF band, from the real-number model with the parameters of its bench at tt (design
@@ -114,7 +147,7 @@ Two commands do all the set-up on a machine with the tools below. The times are 
 
 ```
 make          # about 11 minutes: builds the netlists, the logic through its flow and the core's layout, then runs the whole macro at typical
-make test     # about 30 minutes in CI: builds, tests the measurement code and the logic, runs signoff, prints signoff/pending
+make test     # about 40 minutes in CI: builds, tests the measurement code and the logic, runs signoff, prints signoff/pending
 ```
 
 `make` prints each stage, with the log that it writes, before the stage starts. After `make clean`, `time make`
@@ -124,7 +157,7 @@ rest. That stage runs the whole macro with its logic through wake-up and calibra
 estimate at tt, with the core extracted and every other block its schematic. `make` then says where the results
 are and what each printed figure means, with the row of the specification that holds it. Only `signoff run`
 judges the rows, so signoff sim ends with "Not a sign-off". The CI run named under Results, which calls `make test`,
-took 1795 s.
+took 2407 s.
 
 `make test` and `make plots` need pytest and matplotlib, which the system python lacks. They are installed in a
 virtual environment under build/, as `.ci/run` does, and its bin folder is put ahead in PATH:
