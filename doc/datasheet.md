@@ -509,8 +509,8 @@ note "I/Q real-number model"):
 
 | Record | What it runs |
 |---|---|
-| make iq-iip3 | the two-tone bench on both channels at slow, about 30 minutes, against the specification's -2 dBm |
-| make iq-image | the iq bench with its tone at 915 MHz and at the 895 MHz image, the direct image rejection against the figure from g and phi |
+| make iq-iip3 | the two-tone bench on both channels at slow, about 30 minutes, against the specification's -2 dBm; not run yet |
+| make iq-image | the iq bench with its tone at 915 MHz and at the 895 MHz image: 38.9, 32.0 and 42.2 dB measured directly at tt, slow and fast, 0.6 to 2.5 dB under the figure from g and phi (iq-image.rst) |
 
 ### Not yet drawn
 
