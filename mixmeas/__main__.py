@@ -155,6 +155,19 @@ def run_flow(args):
 
 
 # ARGUMENTS
+def iq_columns(command):
+    """Options that every I/Q sub-command reads its runs with."""
+    command.add_argument("--rf", required=True, help="RF pins, NAME or P,N")
+    command.add_argument("--ifi", required=True, help="I channel's IF pins, NAME or P,N")
+    command.add_argument("--ifq", required=True, help="Q channel's IF pins, NAME or P,N")
+    command.add_argument("--f-rf", type=float, default=915e6)
+    command.add_argument("--f-if", type=float, default=10e6)
+    command.add_argument("--start", type=float, default=WINDOW_START)
+    command.add_argument("--stop", type=float, help="default: the end of each run")
+    command.add_argument("--baseline", type=int, default=DRIFT_ORDER,
+                         help="order of a drift polynomial removed from each IF output")
+
+
 def parser():
     top = argparse.ArgumentParser(prog="python3 -m mixmeas",
                                   description="Print bench figures from an ngspice wrdata table or a flow run.")
@@ -176,32 +189,16 @@ def parser():
 
     iq = commands.add_parser("iq", help="gain, I/Q errors and image rejection of the I/Q macro")
     iq.add_argument("file")
-    iq.add_argument("--rf", required=True, help="RF pins, NAME or P,N")
-    iq.add_argument("--ifi", required=True, help="I channel's IF pins, NAME or P,N")
-    iq.add_argument("--ifq", required=True, help="Q channel's IF pins, NAME or P,N")
-    iq.add_argument("--f-rf", type=float, default=915e6)
-    iq.add_argument("--f-if", type=float, default=10e6)
-    iq.add_argument("--start", type=float, default=WINDOW_START)
-    iq.add_argument("--stop", type=float, help="default: the end of the run")
+    iq_columns(iq)
     iq.add_argument("--supply", help="branch current of the supply source")
     iq.add_argument("--vdd", help="supply voltage, a number or a column")
-    iq.add_argument("--baseline", type=int, default=DRIFT_ORDER,
-                    help="order of a drift polynomial removed from each IF output")
     iq.set_defaults(run=run_iq)
 
     image = commands.add_parser("iq-image", help="image rejection from a wanted-tone run and an image-tone run")
     image.add_argument("wanted")
     image.add_argument("image")
-    image.add_argument("--rf", required=True, help="RF pins, NAME or P,N")
-    image.add_argument("--ifi", required=True, help="I channel's IF pins, NAME or P,N")
-    image.add_argument("--ifq", required=True, help="Q channel's IF pins, NAME or P,N")
-    image.add_argument("--f-rf", type=float, default=915e6)
+    iq_columns(image)
     image.add_argument("--f-image", type=float, default=895e6)
-    image.add_argument("--f-if", type=float, default=10e6)
-    image.add_argument("--start", type=float, default=WINDOW_START)
-    image.add_argument("--stop", type=float, help="default: the end of each run")
-    image.add_argument("--baseline", type=int, default=DRIFT_ORDER,
-                       help="order of a drift polynomial removed from each IF output")
     image.set_defaults(run=run_iq_image)
 
     iip3 = commands.add_parser("iip3", help="two-tone IIP3")
