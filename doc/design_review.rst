@@ -277,7 +277,7 @@ are below, with figures from the extracted core unless a row says otherwise.
      - The datasheet has a section on simulating the macro (ports, files, the corner libraries, the ``$root``
        link, ``mixer_routed``, the bench sources, an example deck), the model's ports and parameters, the drawn
        area and the blocks not drawn, and the corners, crossings and a line for each row.
-     - the datasheet's example deck at tt (12.29 mW, IF common mode 1.196 V, trim code 16)
+     - the datasheet's example deck at tt
    * - S10
      - Eight fixed-seed mismatch samples of the IIP3 bench at slow read -1.49 to -2.05 dBm, one under -2 dBm. IIP3
        followed the IF output common mode, so mismatch moved the IF chain's operating point.
@@ -448,3 +448,24 @@ also seen on the first run of the iq bench (phase error 5.77 degrees at tt).
      - risks startup
      - Bench iq_startup with both channels' loads and the buffer's sinks.
      - iq_startup bench at every corner (row iq_startup)
+
+Review of the documents
+-----------------------
+
+A reading of the README and the datasheet against runs of the macro at its corners found the case below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - IF common mode stated 0.13 V high; corner noise rows silent on the source's temperature; pd/rst_n
+       power-up rule missing.
+     - ecosystem
+     - Port tables, deck figures, noise rows and power-up rule corrected.
+     - the datasheet's example deck at tt

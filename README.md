@@ -22,10 +22,10 @@ wake-up. It runs from 1.425 to 1.575 V over -20 to 85 C, with a 905 MHz LO and a
 | vcc, gnd | supply | 1.5 V nominal, one domain for analog and logic |
 | rf_p, rf_n | input | RF input, AC-coupled, about 50 ohm per pin |
 | lo_p, lo_n | input | LO input, AC-coupled, 0.4 Vpp open circuit per pin from 50 ohm |
-| if_p, if_n | output | differential IF, DC-coupled, common mode about vcc - 0.25 V; load 10 kohm and 1 pF |
+| if_p, if_n | output | differential IF, DC-coupled, common mode 1.113 V at tt and 1.5 V (vcc - 0.387 V); load 10 kohm and 1 pF |
 | pd | input | power-down, high = asleep |
 | clk | input | 20 MHz; may keep running in power-down |
-| rst_n | input | asynchronous reset of the logic, low = reset (trim code 16, calibration off) |
+| rst_n | input | asynchronous reset of the logic, low = reset (trim code 16, calibration off); held low, or pd high, during power-up |
 | ready | output | high once the trim code is found and held |
 
 ## Results
@@ -71,7 +71,7 @@ curves and the records made outside CI.
 | nf_dsb_corners | ≤ 14 | 12.9 | 12.4 | 13.7 | dB | extracted core, other blocks schematic |
 <!-- results table: end -->
 
-Run: `.ci/run` on a clean clone with an empty HOME, 2026-12-24, commit 3cfad4e, 2407 s on 8 cores. signoff/mixer.toml and signoff/mixer_core.toml gave SIGNOFF PASS and their five planted faults were caught. signoff/mixer_iq.toml gave SIGNOFF OPEN, with iq_lo_amplitude and iq_model_irr in signoff/pending, and its two planted faults were caught. trim_range, model_cal_residual, iip3_margin and nf_dsb_corners are rows of the project's own configuration: the two DAC faults aim at the first two, and the last two hold IIP3 1 dB over the specification's limit and the noise estimate to 14 dB at every corner. scripts/results_table.py writes the tables from the run's spec/values.csv.
+Run: `.ci/run` on a clean clone with an empty HOME, 2026-12-24, commit 3cfad4e, 2407 s on 8 cores. signoff/mixer.toml and signoff/mixer_core.toml gave SIGNOFF PASS and their five planted faults were caught. signoff/mixer_iq.toml gave SIGNOFF OPEN, with iq_lo_amplitude and iq_model_irr in signoff/pending, and its two planted faults were caught. trim_range, model_cal_residual, iip3_margin and nf_dsb_corners are rows of the project's own configuration: the two DAC faults aim at the first two, and the last two hold IIP3 1 dB over the specification's limit and the noise estimate to 14 dB at every corner, with the source's noise at the corner's temperature, not at the standard 290 K; referred to 290 K the estimate exceeds 14 dB at fast. scripts/results_table.py writes the tables from the run's spec/values.csv.
 
 ## I/Q macro
 

@@ -25,10 +25,10 @@ every wake-up with a 5-bit current DAC, a latched comparator at the IF pins and 
 | vcc, gnd | supply | one domain for the analog blocks and the logic |
 | rf_p, rf_n | input | RF input, AC-coupled, terminated near 50 ohm per pin on chip |
 | lo_p, lo_n | input | LO input, AC-coupled |
-| if_p, if_n | output | differential IF, DC-coupled from the post-amplifier collectors, common mode about vcc - 0.26 V |
+| if_p, if_n | output | differential IF, DC-coupled from the post-amplifier collectors, common mode 1.113 V at tt and 1.5 V (vcc - 0.387 V) |
 | pd | input | power-down, high = asleep |
 | clk | input | 20 MHz from the system, may keep running in power-down |
-| rst_n | input | asynchronous reset of the logic, low = reset |
+| rst_n | input | asynchronous reset of the logic, low = reset; held low, or pd high, during power-up |
 | ready | output | high once the trim code is found and held |
 
 ## Operating conditions
@@ -64,7 +64,8 @@ whole sequence below at 50 ns a clock.
 While cal_en is high the followers of the post-amplifier are driven from the midpoint of the IF pins, so a trim
 step settles in the collector RC and not in the closed-loop high-pass time constant. A half-LSB cell is on during
 the search only, which centres the residual offset. With rst_n low the logic holds trim 16 with calibration off,
-and the analog path works at the mid code.
+and the analog path works at the mid code. The logic has no power-on reset of its own, so pd must be high or rst_n
+low while vcc comes up. The first wake-up then calibrates.
 
 ## Simulating the macro
 
@@ -131,10 +132,11 @@ The benches' sources and loads are in benches/ports.sp and can be reused:
 benches/reset_ties.sp adds `mixer_reset`, the analog part alone with the logic's outputs tied to their reset
 state by the kit's tie cells. Its ports are those of `mixer` without clk, rst_n and ready.
 
-The deck below runs 0.1 us at tt with the macro awake and the logic released from reset at 20 ns. It was run once
-at the commit that added it, with the schematic core, from a folder holding the kit's `.spiceinit` and the `$root`
-link (`ROOT=... PDK_ROOT=/opt/pdk PDK=ihp-sg13g2 ngspice -b example.sp`). It took about 30 s and printed 12.29 mW of
-supply power and 1.196 V of IF common mode, averaged from 50 to 100 ns, with trim4 high (trim code 16).
+The deck below runs 0.1 us at tt with the macro awake and the logic released from reset at 20 ns. It was run at
+commit 5b7d720 from a folder holding the kit's `.spiceinit` and the `$root` link
+(`ROOT=... PDK_ROOT=/opt/pdk PDK=ihp-sg13g2 ngspice -b example.sp`). It took about 26 s and printed 12.77 mW of
+supply power and 1.113 V of IF common mode, averaged from 50 to 100 ns, with trim4 high (trim code 16). Run again
+with the extracted core in place of build/netlist/mixer_core.spice, it printed the same to four digits.
 
 ```
 mixer example: 0.1 us at tt, awake, logic released from reset at 20 ns
@@ -314,7 +316,7 @@ Its results are in the record named under "Records outside CI".
 | nf_dsb_corners | ≤ 14 | 12.9 | 12.4 | 13.7 | dB | extracted core, other blocks schematic |
 <!-- results table: end -->
 
-Run: `.ci/run` on a clean clone with an empty HOME, 2026-12-24, commit 3cfad4e, 2407 s on 8 cores. signoff/mixer.toml and signoff/mixer_core.toml gave SIGNOFF PASS and their five planted faults were caught. signoff/mixer_iq.toml gave SIGNOFF OPEN, with iq_lo_amplitude and iq_model_irr in signoff/pending, and its two planted faults were caught. trim_range, model_cal_residual, iip3_margin and nf_dsb_corners are rows of the project's own configuration: the two DAC faults aim at the first two, and the last two hold IIP3 1 dB over the specification's limit and the noise estimate to 14 dB at every corner. scripts/results_table.py writes the tables from the run's spec/values.csv.
+Run: `.ci/run` on a clean clone with an empty HOME, 2026-12-24, commit 3cfad4e, 2407 s on 8 cores. signoff/mixer.toml and signoff/mixer_core.toml gave SIGNOFF PASS and their five planted faults were caught. signoff/mixer_iq.toml gave SIGNOFF OPEN, with iq_lo_amplitude and iq_model_irr in signoff/pending, and its two planted faults were caught. trim_range, model_cal_residual, iip3_margin and nf_dsb_corners are rows of the project's own configuration: the two DAC faults aim at the first two, and the last two hold IIP3 1 dB over the specification's limit and the noise estimate to 14 dB at every corner, with the source's noise at the corner's temperature, not at the standard 290 K; referred to 290 K the estimate exceeds 14 dB at fast. scripts/results_table.py writes the tables from the run's spec/values.csv.
 
 ### Rows
 
@@ -328,7 +330,7 @@ and are configured in signoff/mixer.toml.
 | iip3 | IIP3 referred to the 50 ohm sources, from a two-tone transient at 915 and 917 MHz of -25 dBm each, read over 1 us from 0.3 us with the drift fitted out, logic held in reset | iip3 |
 | iip3_margin | the same figure held 1 dB over the specification's limit, for the mismatch at slow | iip3 |
 | nf_dsb | DSB noise figure, an estimate from .noise of the core held switched at the LO crest and of the IF chain, with the conversion and folding factors | noise |
-| nf_dsb_corners | the same estimate at every corner, held to the specification's 14 dB | noise |
+| nf_dsb_corners | the same estimate at every corner, held to 14 dB with the source's noise at the corner's temperature, not at the standard 290 K; referred to 290 K the estimate exceeds 14 dB at fast | noise |
 | nf_dsb_stretch | the same figure against the stretch row, which gates nothing | noise |
 | quad_noise_3lo, quad_noise_5lo | noise density at the quad emitters near 3 and 5 times the LO, from the same .noise runs (reported) | noise |
 | rf_port_passive | least real part of the RF input impedance, differential and common mode, from .ac over 0.1 to 6 GHz | rf_port |
