@@ -464,8 +464,8 @@ A reading of the README and the datasheet against runs of the macro at its corne
      - Fix
      - Covered by
    * - D1
-     - IF common mode stated 0.13 V high; corner noise rows silent on the source's temperature; pd/rst_n
-       power-up rule missing.
+     - IF common mode stated 0.13 V high; corner noise rows silent on source temperature; pd/rst_n power-up
+       rule missing.
      - ecosystem
-     - Port tables, deck figures, noise rows and power-up rule corrected.
-     - the datasheet's example deck at tt
+     - Port tables, deck, noise rows, power-up rule corrected.
+     - example deck at tt (common mode); no run for the others
